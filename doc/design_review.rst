@@ -1,0 +1,268 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Findings of the plan's design reviews
+.. ----------------------------------------------------------------------------
+
+===================
+su130 design review
+===================
+
+The su130 plan has been through two design reviews. The first, made before
+design work, worked concrete cases through revision 1 of the architecture with
+figures from this machine (timed ngspice runs, the platform files, the kit's
+models), and revision 2 of "su130 latch and clock-gate library and test
+structures" carries every fix. The second read the plan and the statement of
+work and simulated nothing. Its three cases are open and are tracked as an
+issue.
+
+At the time of writing the device primitives, the row template and the cells
+su_inv_1 and su_dlxtp_1 are built. Liberty, characterisation, the clock gates,
+the routed block, the die, the rings, the faults, the second extractor and the
+studies are not, and each of them stands in ``signoff/pending`` until it is.
+A row whose test belongs to one of these parts names the part that will carry
+it.
+
+
+1 Findings of the first review
+==============================
+
+The findings of "Design review of the architecture, revision 1" (section 1,
+Findings) are listed below with the fix taken into revision 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 31 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-01
+     - The die's dividers, decoders and scan flip-flops were kit hs cells, but
+       this machine has no hs transistor netlist (the platform ships LEF, GDS
+       and tt Liberty only). LVS of the routed die stops at the first hs logic
+       cell, and the ring benches cannot simulate the divider.
+     - high
+     - The die infrastructure is built from su130 cells, with hs tap and fill
+       only. su_nand2_1, su_nor2_1 and su_mux2_1 are added, and a flip-flop is
+       an su_dlxtn_1 and su_dlxtp_1 pair.
+     - Sign-off's routed check on the die. The die is not built yet and is
+       listed in ``signoff/pending``.
+   * - DR-02
+     - One ngspice process per table paid about 6 s of model load about 69
+       times per corner, and 7 by 7 constraint tables needed about 50,000
+       transients. Characterisation took 29 to 95 min against a 15 min budget.
+     - high
+     - One process per cell and corner runs every table. Constraint tables are
+       3 by 3 with warm-started bisection, and grids and time step are sized
+       from a measured 2-core run.
+     - A timed 2-core characterisation run, recorded with the Liberty.
+       Characterisation is not built yet and is listed in ``signoff/pending``.
+   * - DR-03
+     - The halved-setup fault halved one Liberty entry. Sign-off simulates one
+       grid point of each constraint table and accepts a setup within 3% of
+       the clock-to-output delay, so the fault would pass.
+     - high
+     - Every entry of both GATE setup tables of su_dlclkp_1 is halved at every
+       corner, in the built files that ``[[corner]].lib`` names, and the fault
+       names the arcs item. A tt run must first show that half the setup loses
+       GCLK, or the case is listed as a miss.
+     - The ``[[fault]]`` entry and that tt run. The faults and su_dlclkp_1 are
+       not built yet and are listed in ``signoff/pending``.
+   * - DR-04
+     - The implant edges were to be measured on the platform tap cell, whose
+       psdm (0.19 to 1.275 um) and nsdm (2.04 to 3.14 um) are the reverse of a
+       logic cell's. Every NMOS would sit in psdm and fail LVS, and the
+       template test would confirm the wrong numbers.
+     - medium
+     - The implant split (y = 1.66 um) is taken from hs inv_1, and only the
+       n-well from the tap cell.
+     - ``tests/test_template.py`` against stated numbers, and sign-off's LVS of
+       su_inv_1.
+   * - DR-05
+     - The even-ring fault patched the ring generator. Seven of the nine rings
+       and the su_dlrtp_1 enable do not invert, so a removed stage need not
+       stop the ring. A stopped ring left the period measure without an edge,
+       and a re-route in the fault's copy costs 12 min.
+     - high
+     - The die flow writes a ring description (stage list and routed
+       capacitance of each stage). The patch removes one su_inv_1 from
+       ring_su_inv_1's list and reuses the neighbouring capacitance. The bench
+       always prints the swing, period and frequency are under may_fail, and
+       the oscillation row is judged on the swing.
+     - The ``[[fault]]`` entry, which must fail the oscillation row of
+       ring_su_inv_1. The rings and faults are not built yet and are listed in
+       ``signoff/pending``.
+   * - DR-06
+     - The pin-less GDS test removed met1 pin 68/16, but su130 signal pins are
+       li1 (67/16) and the texts on 67/5 and 68/5 survive. The counts do not
+       change and the extractor exits 0.
+     - high
+     - A port exists only where its text lies on a pin shape of the same
+       metal, and each schematic port needs one. Removing 68/16, 67/16 or
+       both must each exit 1.
+     - Three pytest cases of the second extractor. The second extractor is not
+       built yet and is listed in ``signoff/pending``.
+   * - DR-07
+     - Constraints were judged by a 10% push-out of the clock-to-output delay.
+       For GATE hold after the rising CLK edge, GCLK has already risen and the
+       bisection converges on the metastable point. Kit clock-gate entries lie
+       between -4 ps and 2 ps, where a 1 ps step is wider than sign-off's 30%
+       disturbance window.
+     - medium
+     - Constraints are judged on the output waveform (GCLK or Q within 10% of
+       its rail, plus a 10% push-out for latches). Bisection runs to 10% of
+       the value with a 0.05 ps floor and reports the working end. Points near
+       zero go through ``signoff run --only arcs`` before the axes are frozen,
+       and a failing one is listed.
+     - Sign-off's arcs check and that early arcs run. Liberty and
+       characterisation are not built yet and are listed in
+       ``signoff/pending``.
+   * - DR-08
+     - The PDKMaster technology and the DRC deck allow W = 0.36 um inside
+       areaid.sc, but the combined models start at 0.42 um. A 0.40 um device
+       passes the primitive and DRC, then ngspice stops with "could not find a
+       valid modelname".
+     - medium
+     - The minimum is the largest over all sources of the kit, W = 0.42 um for
+       both devices and L = 0.15 um.
+     - ``tests/test_primitives.py``, in which W = 0.419 um and L = 0.149 um
+       must raise.
+   * - DR-09
+     - The clock-gate width goals (12 and 13 sites) lay below a DRC bound of
+       about 5.72 um for 20 transistors with two diffusion breaks (licon.11,
+       licon.5a, difftap.3, poly.2 and flexcell's 0.43 um contacted pitch).
+     - medium
+     - Goals of 14 sites for su_dlclkp_1 and 15 sites for su_dlclkp_2.
+     - Sign-off goals on CELL.area_um2, carried once the clock gates exist.
+       The clock gates are not built yet and are listed in
+       ``signoff/pending``.
+   * - DR-10
+     - Each ring loaded an hs divider flip-flop, and the ring study ran
+       OpenSTA on the whole die. There is no hs Liberty at ss_100C_1v60 and no
+       hs SPICE, so the 10% check at ss could not be computed.
+     - high
+     - Each loop contains su130 cells only, its output is buffered by an su130
+       stage, and OpenSTA times each ring's own netlist.
+     - The ring study at tt and ss. The rings and studies are not built yet
+       and are listed in ``signoff/pending``.
+   * - DR-11
+     - Simulating the divide-by-256 counter costs about 11 min for each ring
+       and corner, about 5 CPU-hours in all.
+     - medium
+     - The divided frequency is the ring frequency over 256 by construction,
+       and only the first divider stage is simulated toggling at ff.
+     - The ff row of the first divider stage. The rings are not built yet and
+       are listed in ``signoff/pending``.
+   * - DR-12
+     - With a clock placed on a latch's D input, the OpenSTA loop sum left out
+       that latch's D to Q delay of 0.18 ns.
+     - low
+     - The OpenSTA sum is checked once against a hand sum of the Liberty table
+       values.
+     - A test of the ring study. The studies are not built yet and are listed
+       in ``signoff/pending``.
+   * - DR-13
+     - The kit comparison was to measure hs cells by the same bench, but
+       ``signoff extract`` needs a schematic and there is none for hs.
+     - medium
+     - hs figures are read from the platform's tt Liberty at the same slew and
+       load, hd cells are measured by the same extracted bench, and the
+       comparison page marks which is which.
+     - One hand check of an hs table lookup in the comparison test. The
+       studies are not built yet and are listed in ``signoff/pending``.
+
+
+2 Cases of the second review
+============================
+
+The cases of the second review are listed below. Their fixes go into parts
+that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 31 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2-1
+     - The clock gates and su_dlrtp_1 do not invert, so a clock-gate ring has
+       one su_inv_1. In the order su_dlrtp_1, su_inv_1, clock gates, Q = 0 at
+       power-up and the first clock gate sees CLK = 1 with its latch closed,
+       possibly holding 0. GCLK, every later stage and D of su_dlrtp_1 stay 0,
+       so raising the enable never starts the ring.
+     - high
+     - The only inversion is placed directly before D of su_dlrtp_1, so each
+       clock gate sees CLK low while the ring is disabled. The ring
+       description carries this order as a rule.
+     - The oscillation rows of ring_su_dlclkp_1, ring_su_sdlclkp_1 and
+       ring_su_dlclkp_2, run from both initial states of the internal
+       latches. The rings are not built yet and are listed in
+       ``signoff/pending``.
+   * - R2-2
+     - su_dlxtp_1 and su_mux2_1 do not invert, so the loop of chain64 only
+       holds its state. With one inverter and no reset the chain can hold
+       22 zeros, 20 ones and 22 zeros, whose three edges never merge, and the
+       divided output reads three times the frequency. A simulation from a
+       uniform chain hides this.
+     - high
+     - One inversion is added, with a loop enable that forces the chain input
+       low. Every latch is held open for longer than the ss chain delay before
+       the loop is enabled.
+     - New oscillation and frequency rows for the chain64 loop. The chain is
+       not built yet and is listed in ``signoff/pending``.
+   * - R2-3
+     - DRC and LVS only show that the die matches the generator's netlist.
+       A scan clock that reaches stage n+1 0.5 ns after stage n, against
+       0.3 ns of clock-to-output plus su_mux2_1 at ff, loses a bit at any scan
+       frequency, and a generator that swaps two decoder lines still passes
+       LVS.
+     - high
+     - OpenSTA setup and hold on the routed die with parasitics at every
+       corner, and a gate-level test that writes and scans out each array
+       cell and shifts chain64. Either failure fails CI.
+     - Both checks, carried by the die. The die is not built yet and is listed
+       in ``signoff/pending``.
+
+
+3 Cases found within budget
+===========================
+
+The first review also worked the cases below (its section 2, Checked and
+found within budget) and found no fault in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 42 34
+
+   * - case
+     - result
+     - covered by
+   * - kit widths in the cell table
+     - equal to the platform LEF
+     - The kit comparison, which reports area beside the kit cell. The studies
+       are not built yet and are listed in ``signoff/pending``.
+   * - width of su_inv_1
+     - closes in 0.95 um of its 0.96 um (2 sites)
+     - Sign-off's drc and abutment checks of su_inv_1.
+   * - ring stage counts with the su_dlrtp_1 enable
+     - 7 to 29 inverters or 2 to 5 latches give a 1 to 3 ns period
+     - The period rows of the rings. The rings are not built yet and are
+       listed in ``signoff/pending``.
+   * - divided ring frequency
+     - a 1 ns ring stays under 10 MHz at ff with a 2.5 times speed-up, and a
+       3 ns ring gives about 0.65 MHz at ss
+     - The divided-frequency rows of the rings and the ff row of the first
+       divider stage. The rings are not built yet and are listed in
+       ``signoff/pending``.
+   * - die pins
+     - 21 of 24 signal pins, with select lines common to the structures
+     - The die netlist. The die is not built yet and is listed in
+       ``signoff/pending``.
+   * - port-swap faults and psdm fault
+     - caught as wired (logic:su_dlxtp_1, logic:su_dlclkp_1, lvs:su_inv_1)
+     - The ``[[fault]]`` entries. The faults are not built yet and are listed
+       in ``signoff/pending``.
