@@ -199,15 +199,17 @@ class CellBuilder:
                 self._gate(place, strip, n_top, p_bottom)
                 left, right = columns[index - 1], columns[index + 1]
                 for kind, net, w in (("nfet", column.nmos, strip.wn), ("pfet", column.pmos, strip.wp)):
-                    attribute = "nmos" if kind == "nfet" else "pmos"
-                    self.devices.append(Device(kind, net, self._node(left, attribute),
-                                               self._node(right, attribute), w, 150))
+                    side = "nmos" if kind == "nfet" else "pmos"
+                    self.devices.append(Device(kind, net, self._node(left, column, side),
+                                               self._node(column, right, side), w, 150))
         return x1
 
-    def _node(self, column, attribute):
-        if isinstance(column, Contact):
-            return getattr(column, attribute) or f"{column.name}_{attribute}"
-        return None
+    @staticmethod
+    def _node(left, right, side):
+        for column in (left, right):
+            if isinstance(column, Contact):
+                return getattr(column, side) or f"{column.name}_{side}"
+        return f"{left.name}_{right.name}_{side}"
 
     def _contact(self, place, strip, n_top, p_bottom):
         column = place.column

@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------------
 
 from su130.cells.inverter import su_inv_1
-# latch pending
+from su130.cells.latch import su_dlxtp_1
 
 GENERATORS = {
     "su_inv_1":   su_inv_1,
-
+    "su_dlxtp_1": su_dlxtp_1,
 }
 
 DIRECTIONS = {
     "su_inv_1":   {"A": "INPUT", "Y": "OUTPUT"},
+    "su_dlxtp_1": {"D": "INPUT", "GATE": "INPUT", "Q": "OUTPUT"},
 }
