@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
+from su130.primitives import Nfet, Pfet
+
 # ----------------------------------------------------------------------------
 # layers
 # ----------------------------------------------------------------------------
@@ -198,6 +200,11 @@ class CellBuilder:
             else:
                 self._gate(place, strip, n_top, p_bottom)
                 left, right = columns[index - 1], columns[index + 1]
+
+                # sizes against the kit minimums, through the primitives
+                Nfet(l=0.15, w=strip.wn / 1000)
+                Pfet(l=0.15, w=strip.wp / 1000)
+
                 for kind, net, w in (("nfet", column.nmos, strip.wn), ("pfet", column.pmos, strip.wp)):
                     side = "nmos" if kind == "nfet" else "pmos"
                     self.devices.append(Device(kind, net, self._node(left, column, side),

@@ -1,0 +1,72 @@
+<!-- ------------------------------------------------------------------------
+     README.md  su130 latch and clock-gate cells for SKY130
+     ------------------------------------------------------------------------ -->
+
+# su130
+
+su130 is a small SKY130 standard-cell library of latches, integrated clock gates and their support cells, drawn on the sky130_fd_sc_hs row template (site `unit`, 0.48 um by 3.33 um) so that its cells abut the kit's hs cells and are placed in hs rows. Every view is built from source by Python 3.11 and Make. Sign-off is the machine's `signoff` command.
+
+## 1 Set-up
+
+The project needs the tools below on the machine. None of them is installed by the project, except the Python packages.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, goals, faults) |
+| Magic, Netgen, KLayout, ngspice | run by `signoff` |
+| sky130A under `$PDK_ROOT` | device models, DRC decks, the layer table |
+| OpenROAD-flow-scripts under `$FLOW_HOME` | the sky130hs platform (technology LEF, merged LEF, GDS, track and tap scripts) |
+| Python 3.11 | the generators, in a virtual environment made by `make` |
+
+Two commands cover normal use.
+
+| command | result |
+|---|---|
+| `make` | makes `.venv`, then builds every cell's GDS (`build/gds`), its LEF (`build/lef`) and the primitive test inverter (`build/primitives`) |
+| `make check` | builds, then runs `signoff run` on `signoff/primitives.toml` and `signoff/su130.toml`, then pytest, and prints `signoff/pending` |
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the library is not signed off while any row remains there. After a layout change, `make views` copies the rebuilt LEF into `lef/`, which sign-off compares with the rebuilt views.
+
+The Python packages are pinned in `pyproject.toml` and come from PyPI: PDKMaster, c4m-flexcell, c4m-pdk-sky130, klayout and pytest.
+
+## 2 Cells
+
+The cells built so far are listed below. Widths are from `signoff run signoff/su130.toml` (figure `CELL.area_um2` over the 3.33 um height), beside the hs cell of the same function in the platform LEF.
+
+| cell | function | ports | width (sites) | goal (sites) | hs cell (sites) |
+|---|---|---|---|---|---|
+| su_inv_1 | Y = !A | A, Y | 2 | 2 | sky130_fd_sc_hs__inv_1 (3) |
+| su_dlxtp_1 | Q follows D while GATE is high | D, GATE, Q | 13 | 13 | sky130_fd_sc_hs__dlxtp_1 (16) |
+
+Every cell also has VPWR, VGND, VPB and VNB. The cells are tapless, as the hs cells are, so VPB is the n-well and VNB the substrate, and both are tied to the rails by the platform's `sky130_fd_sc_hs__tapvpwrvgnd_1` in every row. The LEF abstracts carry no VPB or VNB pin, because the platform's technology LEF has no well layer.
+
+The latch uses a data inverter, a transmission gate, a storage inverter with a clocked keeper, and an output inverter. GATE is buffered twice inside the cell, so the transmission gate and the keeper see two locally generated phases, and Q never drives the storage node. Two internal nets (the two phases) run on met1 inside the cell and are named in the LEF obstructions.
+
+### 2.1 Layout base
+
+The statement of work asks for c4m-flexcell as the layout base. A probe run of c4m-flexcell 0.4.7 on a canvas of 3.33 um height and 0.48 um grid gave an inverter whose gate poly runs from 0.07 um to 3.26 um, across its own in-cell substrate tap, with a tap licon under the poly, because flexcell's cell frame always draws taps and li rails inside the cell. The hs template is tapless with its rails on the cell edge. su_inv_1 and su_dlxtp_1 are therefore drawn by the project's own strip builder in klayout.db (`src/su130/layout.py`), and every transistor size is checked through the project's PDKMaster primitives (`src/su130/primitives.py`). The open row `layout:flexcell` in `signoff/pending` records this.
+
+## 3 Row template
+
+The template is one table in `src/su130/template.py`, read from the platform's technology LEF, merged LEF, track script, tap script and configuration, from the kit's KLayout layer table, and, for the n-well, implant and npc edges that no LEF holds, read-only from hs inv_1 and the tap cell in the platform GDS. `python -m su130.template` prints every entry with its source.
+
+## 4 Device primitives
+
+`src/su130/primitives.py` holds the nfet, pfet, tap and pin primitives of the reference document "KLayout LVS Setup with Sky130 PDK" (sections NMosfet, PMosfet, Tap and Pin), as PDKMaster objects on c4m-pdk-sky130. The least W is 0.42 um for both devices, because the combined ngspice models start there although the DRC deck takes 0.36 um, and the least L is 0.15 um. The document's CMOS inverter, built from the primitives alone, is signed off by `signoff/primitives.toml` with a switching-threshold bench (`benches/prim_inverter_dc.sp`).
+
+## 5 Repository
+
+The folders follow the flow. The table gives the layout of the repository.
+
+| path | contents |
+|---|---|
+| `src/su130/` | template, primitives, strip builder, finish, LEF writer, build entry |
+| `src/su130/cells/` | one generator module for each cell family |
+| `cells/` | hand-written schematics (`su_*.spice`), never derived from the layout |
+| `lef/` | committed LEF abstracts, generated by `src/su130/lef.py` |
+| `benches/` | ngspice decks of the specification rows |
+| `signoff/` | sign-off configurations, the specification part and the pending list |
+| `tests/` | pytest tests, `tests/cases/` (own inputs), `tests/fixtures/` (taken from elsewhere), `tests/faults/` (deliberate test bugs) |
+| `doc/` | the design review table |
+
+GDS, DEF, SPEF, ODB, extracted netlists, waveforms and logs are never committed.
