@@ -287,7 +287,7 @@ def test_planted_gds_raises(tmp_path, change, message):
 
 def test_text_file_as_gds_raises():
     with pytest.raises(TemplateError, match="unreadable GDS"):
-        read_template(**inputs(cell_gds=CASES / "not_a_gds.gds"))
+        read_template(**inputs(cell_gds=CASES / "not_a_gds.txt"))
 
 
 def test_cut_gds_raises(tmp_path):
