@@ -11,8 +11,9 @@ design work, worked concrete cases through revision 1 of the architecture with
 figures from this machine (timed ngspice runs, the platform files, the kit's
 models), and revision 2 of "su130 latch and clock-gate library and test
 structures" carries every fix. The second read the plan and the statement of
-work and simulated nothing. Its three cases are open and are tracked as an
-issue.
+work and simulated nothing. Its three cases concern parts that are not built
+yet, so each rule is written into that part's row of ``signoff/pending`` and
+stands there until the part and its test exist.
 
 At the time of writing the device primitives, the row template and the cells
 su_inv_1 and su_dlxtp_1 are built. Liberty, characterisation, the clock gates,

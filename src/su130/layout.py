@@ -166,6 +166,8 @@ class CellBuilder:
         return x - 270
 
     def _strip(self, strip, x0):
+        if not strip.columns or not isinstance(strip.columns[0], Contact):
+            raise ValueError(f"{self.name}: a strip must start with a contact column")
         x = x0 + DIFF_LICON_SIDE
         previous = None
         for column in strip.columns:

@@ -72,6 +72,8 @@ def write_lef(gds, name, directions):
     if boundary.count() != 1:
         raise LefError(f"{name}: no single boundary")
     outline = boundary.bbox()
+    if outline.left != 0 or outline.bottom != 0:
+        raise LefError(f"{name}: boundary {outline} does not start at the origin")
     site_width = round(table["site_width"] / dbu)
     if outline.width() % site_width or round(outline.height() * dbu, 3) != table["site_height"]:
         raise LefError(f"{name}: {outline} is not a whole number of sites")
