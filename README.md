@@ -40,7 +40,7 @@ The cells built so far are listed below. Widths are from `signoff run signoff/su
 
 Every cell also has VPWR, VGND, VPB and VNB. The cells are tapless, as the hs cells are, so VPB is the n-well and VNB the substrate, and both are tied to the rails by the platform's `sky130_fd_sc_hs__tapvpwrvgnd_1` in every row. The LEF abstracts carry no VPB or VNB pin, because the platform's technology LEF has no well layer.
 
-The latch uses a data inverter, a transmission gate, a storage inverter with a clocked keeper, and an output inverter. GATE is buffered twice inside the cell, so the transmission gate and the keeper see two locally generated phases, and Q never drives the storage node. Two internal nets (the two phases) run on met1 inside the cell and are named in the LEF obstructions.
+The latch uses a data inverter, a transmission gate, a storage inverter with a clocked keeper, and an output inverter. GATE is buffered twice inside the cell, so the transmission gate and the keeper see two locally generated phases, and Q never drives the storage node. The two phases run on met1 inside the cell, under met1 obstructions in the LEF.
 
 ### 2.1 Layout base
 
