@@ -168,6 +168,11 @@ class CellBuilder:
     def _strip(self, strip, x0):
         if not strip.columns or not isinstance(strip.columns[0], Contact):
             raise ValueError(f"{self.name}: a strip must start with a contact column")
+
+        # sizes against the kit minimums, through the primitives
+        Nfet(l=0.15, w=strip.wn / 1000)
+        Pfet(l=0.15, w=strip.wp / 1000)
+
         x = x0 + DIFF_LICON_SIDE
         previous = None
         for column in strip.columns:
@@ -202,10 +207,6 @@ class CellBuilder:
             else:
                 self._gate(place, strip, n_top, p_bottom)
                 left, right = columns[index - 1], columns[index + 1]
-
-                # sizes against the kit minimums, through the primitives
-                Nfet(l=0.15, w=strip.wn / 1000)
-                Pfet(l=0.15, w=strip.wp / 1000)
 
                 for kind, net, w in (("nfet", column.nmos, strip.wn), ("pfet", column.pmos, strip.wp)):
                     side = "nmos" if kind == "nfet" else "pmos"
