@@ -11,15 +11,19 @@ INSTALLED   := $(VENV)/installed
 # the project is built from the copy and not from the editable install.
 RUN         := PYTHONPATH=$(CURDIR)/src $(PYTHON)
 SIGNOFF     ?= signoff
+FLOW_HOME   ?= /opt/orfs/flow
+NUM_CORES   ?= $(shell nproc)
 
 CELLS       := su_inv_1 su_dlxtp_1
-SOURCES     := $(wildcard src/su130/*.py src/su130/cells/*.py)
+SOURCES     := $(filter-out src/su130/stream.py,$(wildcard src/su130/*.py src/su130/cells/*.py))
 GDS         := $(CELLS:%=build/gds/%.gds)
 LEF         := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all gds lef views primitives check signoff test pending clean
+BLOCK       := build/block/su_block
 
-all: gds lef primitives
+.PHONY: all gds lef views primitives block check signoff test pending clean
+
+all: gds lef block primitives
 
 # ----------------------------------------------------------------------------
 # environment
@@ -52,6 +56,29 @@ primitives: build/primitives/prim_inverter.gds
 
 build/primitives/prim_inverter.gds: src/su130/primitives.py $(INSTALLED)
 	$(RUN) -m su130.primitives build/primitives
+
+# ----------------------------------------------------------------------------
+# routed block
+# ----------------------------------------------------------------------------
+
+block: $(BLOCK).gds
+
+$(BLOCK).v: $(wildcard src/su130/structures/*.py) src/su130/cells/__init__.py $(INSTALLED)
+	$(RUN) -m su130.structures.block $@
+
+$(BLOCK).odb $(BLOCK).def &: $(BLOCK).v $(LEF) flow/route.tcl flow/su_block.mk
+	$(MAKE) --no-print-directory -f flow/su_block.mk -f Makefile route-su_block
+
+# OpenROAD's log is long, so it goes to a file and only its tail is shown.
+route-%:
+	FLOW_HOME=$(FLOW_HOME) DESIGN=$* NETLIST=build/block/$*.v CELL_LEFS="$(LEF)" \
+	OUT_DIR=build/block openroad -exit -no_init -no_splash -threads $(NUM_CORES) \
+	    flow/route.tcl > build/block/$*.route.log 2>&1 \
+	    || { tail -20 build/block/$*.route.log; exit 1; }
+	@tail -1 build/block/$*.route.log
+
+$(BLOCK).gds: $(BLOCK).def $(GDS) src/su130/stream.py
+	$(RUN) -m su130.stream $(BLOCK).def su_block $@ $(LEF) -- $(GDS)
 
 # ----------------------------------------------------------------------------
 # checks

@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# block.py  Routing block with two of every row cell
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+from su130.structures.netlist import Module, NetlistError
+
+NAME    = "su_block"
+COPIES  = 2
+INPUT   = "chain_in"
+OUTPUT  = "chain_out"
+
+# The chain runs through one pin of each cell, and every other input is tied
+# to a block port of its own, so that each cell is wired as it is used.
+ROLES = {
+    "su_inv_1":   ("A", {}),
+    "su_dlxtp_1": ("D", {"GATE": "latch_gate"}),
+}
+
+
+def block(directions, roles=ROLES, copies=COPIES):
+    module = Module(NAME, directions, inputs=[INPUT], outputs=[OUTPUT])
+    net = INPUT
+    count = 0
+    for cell, pins in directions.items():
+        if cell not in roles:
+            raise NetlistError(f"{NAME}: no role for {cell}")
+        through, sides = roles[cell]
+        outputs = [pin for pin, direction in pins.items() if direction == "OUTPUT"]
+        if len(outputs) != 1:
+            raise NetlistError(f"{NAME}: {cell} has {len(outputs)} outputs, not one")
+        if set(pins) != {through, *sides, outputs[0]}:
+            raise NetlistError(f"{NAME}: the role of {cell} does not name its pins {sorted(pins)}")
+        for port in sides.values():
+            if port not in module.inputs:
+                module.inputs.append(port)
+
+        for _ in range(copies):
+            result = f"stage{count}"
+            module.add(f"u{count}_{cell}", cell, **{through: net, outputs[0]: result}, **sides)
+            net = result
+            count += 1
+
+    # last stage drives the output port
+    module.instances[-1].pins[outputs[0]] = OUTPUT
+    return module
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python -m su130.structures.block OUT.v", file=sys.stderr)
+        return 2
+    from su130.cells import DIRECTIONS
+    path = Path(argv[1])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(block(DIRECTIONS).verilog("src/su130/structures/block.py"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
