@@ -12,7 +12,7 @@ INSTALLED   := $(VENV)/installed
 RUN         := PYTHONPATH=$(CURDIR)/src $(PYTHON)
 SIGNOFF     ?= signoff
 
-CELLS       := su_inv_1 su_dlxtp_1
+CELLS       := su_inv_1 su_dlxtp_1 su_dlclkp_1 su_sdlclkp_1
 SOURCES     := $(wildcard src/su130/*.py src/su130/cells/*.py)
 GDS         := $(CELLS:%=build/gds/%.gds)
 LEF         := $(CELLS:%=build/lef/%.lef)
