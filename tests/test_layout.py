@@ -4,7 +4,7 @@
 
 import pytest
 
-from su130.cells import su_dlxtp_1, su_inv_1
+from su130.cells import su_dlclkp_1, su_dlxtp_1, su_inv_1, su_sdlclkp_1
 from su130.finish import check_edges
 from su130.layout import CellBuilder, Contact, Gate, Strip, box
 
@@ -110,12 +110,15 @@ def test_li_leaving_rail_band_at_side_raises():
 
 @pytest.fixture(scope="module")
 def cells():
-    return {"su_inv_1": su_inv_1(), "su_dlxtp_1": su_dlxtp_1()}
+    return {"su_inv_1": su_inv_1(), "su_dlxtp_1": su_dlxtp_1(),
+            "su_dlclkp_1": su_dlclkp_1(), "su_sdlclkp_1": su_sdlclkp_1()}
 
 
 @pytest.mark.parametrize("name, width, devices", [
-    ("su_inv_1",   960,  2),
-    ("su_dlxtp_1", 6240, 16),
+    ("su_inv_1",     960,  2),
+    ("su_dlxtp_1",   6240, 16),
+    ("su_dlclkp_1",  6240, 20),
+    ("su_sdlclkp_1", 6720, 22),
 ])
 def test_finished_cell(cells, name, width, devices):
     builder = cells[name]
