@@ -37,14 +37,18 @@ The cells built so far are listed below. Widths are from `signoff run signoff/su
 |---|---|---|---|---|---|
 | su_inv_1 | Y = !A | A, Y | 2 | 2 | sky130_fd_sc_hs__inv_1 (3) |
 | su_dlxtp_1 | Q follows D while GATE is high | D, GATE, Q | 13 | 13 | sky130_fd_sc_hs__dlxtp_1 (16) |
+| su_dlclkp_1 | GCLK = CLK and GATE, with GATE latched while CLK is low | CLK, GATE, GCLK | 13 | 14 | sky130_fd_sc_hs__dlclkp_1 (14) |
+| su_sdlclkp_1 | GCLK = CLK and (GATE or SCE), latched while CLK is low | CLK, GATE, SCE, GCLK | 14 | 14 | sky130_fd_sc_hs__sdlclkp_1 (16) |
 
 Every cell also has VPWR, VGND, VPB and VNB. The cells are tapless, as the hs cells are, so VPB is the n-well and VNB the substrate, and both are tied to the rails by the platform's `sky130_fd_sc_hs__tapvpwrvgnd_1` in every row. The LEF abstracts carry no VPB or VNB pin, because the platform's technology LEF has no well layer.
 
 The latch uses a data inverter, a transmission gate, a storage inverter with a clocked keeper, and an output inverter. GATE is buffered twice inside the cell, so the transmission gate and the keeper see two locally generated phases, and Q never drives the storage node. The two phases run on met1 inside the cell, under met1 obstructions in the LEF.
 
+The clock gates hold the same latch, transparent while CLK is low, and drive GCLK from a NAND of CLK and the stored enable followed by an output inverter. CLK is inverted twice inside the cell for the latch phases. In su_sdlclkp_1 the data inverter is a NOR of GATE and SCE. The phases and the stored enable run on met1 inside the cells.
+
 ### 2.1 Layout base
 
-The statement of work asks for c4m-flexcell as the layout base. A probe run of c4m-flexcell 0.4.7 on a canvas of 3.33 um height and 0.48 um grid gave an inverter whose gate poly runs from 0.07 um to 3.26 um, across its own in-cell substrate tap, with a tap licon under the poly, because flexcell's cell frame always draws taps and li rails inside the cell. The hs template is tapless with its rails on the cell edge. su_inv_1 and su_dlxtp_1 are therefore drawn by the project's own strip builder in klayout.db (`src/su130/layout.py`), and every transistor size is checked through the project's PDKMaster primitives (`src/su130/primitives.py`). The open row `layout:flexcell` in `signoff/pending` records this.
+The statement of work asks for c4m-flexcell as the layout base. A probe run of c4m-flexcell 0.4.7 on a canvas of 3.33 um height and 0.48 um grid gave an inverter whose gate poly runs from 0.07 um to 3.26 um, across its own in-cell substrate tap, with a tap licon under the poly, because flexcell's cell frame always draws taps and li rails inside the cell. The hs template is tapless with its rails on the cell edge. The su130 cells are therefore drawn by the project's own strip builder in klayout.db (`src/su130/layout.py`), and every transistor size is checked through the project's PDKMaster primitives (`src/su130/primitives.py`). The open row `layout:flexcell` in `signoff/pending` records this.
 
 ## 3 Row template
 
