@@ -14,7 +14,7 @@ SIGNOFF     ?= signoff
 FLOW_HOME   ?= /opt/orfs/flow
 NUM_CORES   ?= $(shell nproc)
 
-CELLS       := su_inv_1 su_dlxtp_1
+CELLS       := su_inv_1 su_dlxtp_1 su_dlclkp_1 su_sdlclkp_1
 SOURCES     := $(filter-out src/su130/stream.py,$(wildcard src/su130/*.py src/su130/cells/*.py))
 GDS         := $(CELLS:%=build/gds/%.gds)
 LEF         := $(CELLS:%=build/lef/%.lef)

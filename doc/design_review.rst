@@ -15,10 +15,11 @@ work and simulated nothing. Its three cases concern parts that are not built
 yet, so each rule is written into that part's row of ``signoff/pending`` and
 stands there until the part and its test exist.
 
-At the time of writing the device primitives, the row template and the cells
-su_inv_1 and su_dlxtp_1 are built. Liberty, characterisation, the clock gates,
-the routed block, the die, the rings, the faults, the second extractor and the
-studies are not, and each of them stands in ``signoff/pending`` until it is.
+At the time of writing the device primitives, the row template, the cells
+su_inv_1, su_dlxtp_1, su_dlclkp_1 and su_sdlclkp_1, and a routed block of
+these cells are built. Liberty, characterisation, the other cells, the die,
+the rings, most faults, the second extractor and the studies are not, and each
+of them stands in ``signoff/pending`` until it is.
 A row whose test belongs to one of these parts names the part that will carry
 it.
 
@@ -135,9 +136,9 @@ Findings) are listed below with the fix taken into revision 2.
        licon.5a, difftap.3, poly.2 and flexcell's 0.43 um contacted pitch).
      - medium
      - Goals of 14 sites for su_dlclkp_1 and 15 sites for su_dlclkp_2.
-     - Sign-off goals on CELL.area_um2, carried once the clock gates exist.
-       The clock gates are not built yet and are listed in
-       ``signoff/pending``.
+     - Sign-off goals su_dlclkp_1.area_um2 and su_sdlclkp_1.area_um2 (14
+       sites each). The goal of su_dlclkp_2 comes with that cell, which is
+       listed in ``signoff/pending``.
    * - DR-10
      - Each ring loaded an hs divider flip-flop, and the ring study ran
        OpenSTA on the whole die. There is no hs Liberty at ss_100C_1v60 and no

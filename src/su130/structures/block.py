@@ -15,8 +15,10 @@ OUTPUT  = "chain_out"
 # The chain runs through one pin of each cell, and every other input is tied
 # to a block port of its own, so that each cell is wired as it is used.
 ROLES = {
-    "su_inv_1":   ("A", {}),
-    "su_dlxtp_1": ("D", {"GATE": "latch_gate"}),
+    "su_inv_1":     ("A",   {}),
+    "su_dlxtp_1":   ("D",   {"GATE": "latch_gate"}),
+    "su_dlclkp_1":  ("CLK", {"GATE": "enable"}),
+    "su_sdlclkp_1": ("CLK", {"GATE": "enable", "SCE": "scan_enable"}),
 }
 
 
