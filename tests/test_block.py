@@ -51,6 +51,11 @@ def test_role_naming_other_pins_fails():
         block(DIRECTIONS, roles=roles)
 
 
+def test_empty_library_fails():
+    with pytest.raises(NetlistError, match="no cells"):
+        block({})
+
+
 def test_cell_with_two_outputs_fails():
     directions = {"su_two": {"A": "INPUT", "Y": "OUTPUT", "Z": "OUTPUT"}}
     with pytest.raises(NetlistError, match="2 outputs"):

@@ -12,8 +12,8 @@ COPIES  = 2
 INPUT   = "chain_in"
 OUTPUT  = "chain_out"
 
-# The chain runs through one pin of each cell, and every other input is tied
-# to a block port of its own, so that each cell is wired as it is used.
+# The chain runs through one pin of each cell, and every other input goes to
+# a block port named for its use, so that each cell is wired as it is used.
 ROLES = {
     "su_inv_1":     ("A",   {}),
     "su_dlxtp_1":   ("D",   {"GATE": "latch_gate"}),
@@ -23,6 +23,8 @@ ROLES = {
 
 
 def block(directions, roles=ROLES, copies=COPIES):
+    if not directions:
+        raise NetlistError(f"{NAME}: no cells")
     module = Module(NAME, directions, inputs=[INPUT], outputs=[OUTPUT])
     net = INPUT
     count = 0
