@@ -70,8 +70,12 @@ $(BLOCK).odb $(BLOCK).def &: $(BLOCK).v $(LEF) flow/route.tcl flow/su_block.mk
 	$(MAKE) --no-print-directory -f flow/su_block.mk -f Makefile route-su_block
 
 # OpenROAD's log is long, so it goes to a file and only its tail is shown.
+# The tap and fill cells come from the row template table, which reads them
+# from the platform configuration.
 route-%:
 	FLOW_HOME=$(FLOW_HOME) DESIGN=$* NETLIST=build/block/$*.v CELL_LEFS="$(LEF)" \
+	TAP_CELL_NAME="$$($(RUN) -m su130.template tap_cell)" \
+	FILL_CELLS="$$($(RUN) -m su130.template fill_cells)" \
 	OUT_DIR=build/block openroad -exit -no_init -no_splash -threads $(NUM_CORES) \
 	    flow/route.tcl > build/block/$*.route.log 2>&1 \
 	    || { tail -20 build/block/$*.route.log; exit 1; }

@@ -2,7 +2,8 @@
 # route.tcl  Places and routes a structural block in hs rows
 # ----------------------------------------------------------------------------
 
-foreach name {FLOW_HOME DESIGN NETLIST CELL_LEFS OUT_DIR DIE_AREA CORE_AREA PLACE_DENSITY} {
+foreach name {FLOW_HOME DESIGN NETLIST CELL_LEFS OUT_DIR DIE_AREA CORE_AREA PLACE_DENSITY
+              TAP_CELL_NAME FILL_CELLS} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "route.tcl: $name is not set"
         exit 1
@@ -16,12 +17,9 @@ set density  $::env(PLACE_DENSITY)
 file mkdir $out
 
 # platform scripts read these
-set ::env(TAP_CELL_NAME)         sky130_fd_sc_hs__tapvpwrvgnd_1
 set ::env(MIN_ROUTING_LAYER)     met1
 set ::env(MIN_CLK_ROUTING_LAYER) met3
 set ::env(MAX_ROUTING_LAYER)     met5
-set fill_cells {sky130_fd_sc_hs__fill_8 sky130_fd_sc_hs__fill_4
-                sky130_fd_sc_hs__fill_2 sky130_fd_sc_hs__fill_1}
 
 # ----------------------------------------------------------------------------
 # libraries and netlist
@@ -56,7 +54,7 @@ global_placement -density $density
 detailed_placement
 optimize_mirroring
 check_placement -verbose
-filler_placement $fill_cells
+filler_placement $::env(FILL_CELLS)
 check_placement -verbose
 
 # ----------------------------------------------------------------------------

@@ -296,3 +296,19 @@ def test_cut_gds_raises(tmp_path):
     path.write_bytes(whole[:len(whole) // 2])
     with pytest.raises(TemplateError, match="unreadable GDS"):
         read_template(**inputs(cell_gds=path))
+
+
+# ----------------------------------------------------------------------------
+# command line
+# ----------------------------------------------------------------------------
+
+def test_command_prints_named_values(capsys):
+    assert row.main(["template", "tap_cell", "fill_cells"]) == 0
+    tap, fills = capsys.readouterr().out.splitlines()
+    assert tap == "sky130_fd_sc_hs__tapvpwrvgnd_1"
+    assert "sky130_fd_sc_hs__fill_1" in fills.split()
+
+
+def test_command_with_unknown_entry_fails(capsys):
+    assert row.main(["template", "tap_cell", "nokit_entry"]) == 2
+    assert capsys.readouterr().out == ""

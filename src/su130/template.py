@@ -4,6 +4,7 @@
 
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -315,6 +316,21 @@ def template():
     return _cache
 
 
+def main(argv):
+    """Print the table, or the bare values of the named entries."""
+    table = read_template()
+    unknown = [key for key in argv[1:] if key not in table]
+    if unknown:
+        print(f"template: no entry {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    for key in argv[1:]:
+        value = table[key].value
+        print(" ".join(value) if isinstance(value, tuple) else value)
+    if len(argv) == 1:
+        for key, entry in table.items():
+            print(f"{key:20s} {str(entry.value):48s} {entry.source}")
+    return 0
+
+
 if __name__ == "__main__":
-    for key, entry in read_template().items():
-        print(f"{key:20s} {str(entry.value):48s} {entry.source}")
+    sys.exit(main(sys.argv))
