@@ -16,8 +16,8 @@ yet, so each rule is written into that part's row of ``signoff/pending`` and
 stands there until the part and its test exist.
 
 At the time of writing the device primitives, the row template, the cells
-su_inv_1, su_dlxtp_1, su_dlclkp_1 and su_sdlclkp_1, and a routed block of
-these cells are built. Liberty, characterisation, the other cells, the die,
+su_inv_1 and su_dlxtp_1 on c4m-flexcell, su_dlclkp_1 and su_sdlclkp_1 from
+the project's strip builder, and a routed block of these cells are built. Liberty, characterisation, the other cells, the die,
 the rings, most faults, the second extractor and the studies are not, and each
 of them stands in ``signoff/pending`` until it is.
 A row whose test belongs to one of these parts names the part that will carry
@@ -178,8 +178,9 @@ Findings) are listed below with the fix taken into revision 2.
 2 Cases of the second review
 ============================
 
-The cases of the second review are listed below. Their fixes go into parts
-that are not built yet.
+The cases of the second review are listed below. The fixes of R2-1 to R2-3
+go into parts that are not built yet. R2-4 comes from the probe of
+c4m-flexcell that the second review records, and its fix is built.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +229,24 @@ that are not built yet.
        cell and shifts chain64. Either failure fails CI.
      - Both checks, carried by the die. The die is not built yet and is listed
        in ``signoff/pending``.
+   * - R2-4
+     - The reason first given for drawing the cells without c4m-flexcell (its
+       cells on a 3.33 um canvas carry in-cell taps with gate poly over a tap
+       contact) did not hold. It came from a flexcell rail width of 0.17 um,
+       which puts the nmos active at -0.12 um, and from flexcell's default
+       frame, which always draws both taps. With a rail width of 0.525 um and
+       a frame without taps, flexcell's inverter passed drc, lvs and
+       abutment on the hs template.
+     - medium
+     - An hs canvas for flexcell built from the row template table, with the
+       least rail width that keeps gate poly half a poly space inside the
+       row, a tapless frame, the row centre set per cell, and the pmos kept
+       0.045 um further from poly contacts (licon.9 with psdm.5a).
+       su_inv_1 and su_dlxtp_1 are generated on it.
+     - ``tests/test_flexcell.py`` (canvas numbers equal the template's, no
+       tap is drawn, a rail width one grid under the limit is refused), and
+       sign-off's drc, lvs, abutment, lef and rebuilt checks of su_inv_1 and
+       su_dlxtp_1.
 
 
 3 Cases found within budget

@@ -1,28 +1,41 @@
 # ----------------------------------------------------------------------------
-# inverter.py  Inverter cells on the hs template
+# inverter.py  Inverter cells on the flexcell hs canvas
 # ----------------------------------------------------------------------------
 
 from su130.finish import finish
-from su130.layout import CellBuilder, Contact, Gate, Strip
+from su130.flexcell import HsCell, hs_factory, to_builder
+
+
+class Inverter(HsCell):
+    """One gate column between a rail column and an output column, the
+    input pad on the rail column's li track."""
+
+    def build_generator(self):
+        a, y = self.net("A"), self.net("Y")
+
+        # columns
+        rails = self.activecolumn(name="rails", connect=False,
+                                  elements=(self.vss_sd(name="vss_sd"), self.vdd_sd(name="vdd_sd")))
+        knot = self.polyknot(name="a_knot", net=a)
+        gate = self.activecolumn(name="gate", connect=True, elements=(
+            self.transistor("XMN"), knot, self.transistor("XMP")))
+        y_nsd = self.signal_nsd(name="y_nsd", net=y, with_contact=True)
+        y_psd = self.signal_psd(name="y_psd", net=y, with_contact=True)
+        output = self.activecolumn(name="output", connect=False, elements=(y_nsd, y_psd))
+
+        # input pad and pins
+        pad = self.polypad(name="a_pad", net=a)
+        return self.constraints(
+            activecolumns=(rails, gate, output),
+            polyrows=self.polyrow(name="a_row", elements=(pad, knot)).multipolyrow,
+            m1rows=(),
+            m1columns=(self.m1pin(name="A", elements=pad).multim1column,
+                       self.m1pin(name="Y", elements=(y_nsd, y_psd)).multim1column),
+        )
 
 
 def su_inv_1():
-    cell = CellBuilder("su_inv_1")
-    cell.strips([Strip([Contact("source", "VGND", "VPWR"),
-                        Gate("input", "A", "A"),
-                        Contact("output", "Y", "Y", join=True)],
-                       wn=740, wp=1120)])
-
-    # input pad left of the gate
-    gate = cell.x("input")
-    x, y = cell.x("source"), 1465
-    cell.poly_contact(x, y)
-    cell.poly(x, y, gate, y, width=330)
-    cell.li(x, 1140, x, 1850)
-    cell.pin("A", x - 85, 1055, x + 85, 1935)
-
-    output = cell.x("output")
-    top = cell.places["output"].p_li[1]
-    bottom = cell.places["output"].n_li[0]
-    cell.pin("Y", output - 85, bottom, output + 85, top)
-    return finish(cell, sites=2)
+    fab = hs_factory()
+    cell = Inverter(name="su_inv_1", fab=fab)
+    builder = to_builder(cell, "su_inv_1")
+    return finish(builder, sites=round(cell.width / fab.canvas._cell_horplacement_grid))

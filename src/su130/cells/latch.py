@@ -1,96 +1,152 @@
 # ----------------------------------------------------------------------------
-# latch.py  Transparent-high latch on the hs template
+# latch.py  Transparent-high latch on the flexcell hs canvas
 # ----------------------------------------------------------------------------
 
 from su130.finish import finish
-from su130.layout import CellBuilder, Contact, Gate, Strip
+from su130.flexcell import HsCell, hs_factory, to_builder
 
-# channel heights (nm)
-BAND  = 1465     # pads in the npc band of the template
-LOW   = 930      # pads just above the n diffusion
-HIGH  = 2135     # pads just below the p diffusion
-CLEAR = 125      # room for a pad's li beside a joined column
+
+class Latch(HsCell):
+    """D latch, transparent while GATE is high, in one diffusion strip
+    from the GATE inverter to the storage inverter, and the output
+    inverter apart.
+
+    The pass gate and the clocked keeper share the m column and take the
+    two phases in opposite halves, so gn and gp cross there. gn crosses
+    in poly on the middle row. gp, gn to the pass gate, m to the output
+    inverter and mb to the keeper run on met1 straps.
+    """
+
+    def row_centre(self):
+        # three rows, the low one over one source or drain contact row
+        rows, canvas = self.canvas._ac_canvas, self.canvas
+        licon = canvas._contact
+        active = licon.min_bottom_enclosure[licon.bottom.index(canvas._active)].max()
+        li = licon.min_top_enclosure[0].max()
+        low = (rows._nact_bottom + active + licon.width + li + canvas.min_m1_space
+               + rows._polyrow_width / 2)
+        return round(low + rows._min_polyrow_pitch, 3)
+
+    def build_generator(self):
+        net, mos = self.net, self.transistor
+
+        # inverters and contact columns
+        gate_knot, gate_gate = self.gate("gate", "XMN1", "XMP1")
+        gn_n, gn_p, gn_column = self.contacts("gn")
+        gp_n, gp_p, gp_column = self.contacts("gp")
+        phase_knot, phase_gate = self.gate("phase", "XMN2", "XMP2")
+        data_knot, data_gate = self.gate("data", "XMN3", "XMP3")
+        db_n, db_p, db_column = self.contacts("db")
+        m_n, m_p, m_column = self.contacts("m")
+        keep_knot, keep_gate = self.gate("keep", "XMN6", "XMP6")
+        store_knot, store_gate = self.gate("store", "XMN7", "XMP7")
+        mb_n, mb_p, mb_column = self.contacts("mb")
+        out_knot, out_gate = self.gate("out", "XMN8", "XMP8")
+        q_n, q_p, q_column = self.contacts("Q")
+
+        # li columns with contacts
+        gn_knot = self.m1knot(name="gn_knot", net=net("gn"))
+        gn_li = self.m1column(name="gn_li", elements=(gn_n, gn_knot, gn_p))
+        gp_li = self.m1column(name="gp_li", elements=(gp_n, gp_p))
+        db_li = self.m1column(name="db_li", elements=(db_n, db_p))
+        m_li = self.m1column(name="m_li", elements=(m_n, m_p))
+        mb_li = self.m1column(name="mb_li", elements=(mb_n, mb_p))
+
+        # pass gate and clocked keeper, gates split
+        pass_n, pass_p = mos("XMN4"), mos("XMP4")
+        pass_gp = self.polypad(name="pass_gp", net=net("gp"))
+        pass_gn = self.polypad(name="pass_gn", net=net("gn"))
+        pass_gate = self.activecolumn(name="pass", connect=False, left=db_li,
+                                      elements=(pass_n, pass_gp, pass_gn, pass_p))
+        clock_n, clock_p = mos("XMN5"), mos("XMP5")
+        clock_gp = self.polypad(name="clock_gp", net=net("gp"))
+        clock_gate = self.activecolumn(name="clock", connect=False, left=m_li,
+                                       elements=(clock_n, clock_gp, clock_p))
+        keeper = self.activecolumn(name="keeper", connect=False, elements=(
+            self.signal_nsd(name="kn", net=net("kn"), with_contact=False),
+            self.signal_psd(name="kp", net=net("kp"), with_contact=False)))
+        keep_pad = self.polypad(name="keep_pad", net=net("mb"))
+        keep_gate._elements += (keep_pad,)
+
+        # input and m pads
+        gate_pad = self.polypad(name="gate_pad", net=net("GATE"))
+        gn_pad = self.polypad(name="gn_pad", net=net("gn"), left=gn_li)
+        d_pad = self.polypad(name="d_pad", net=net("D"), left=phase_gate)
+        m_pad = self.polypad(name="m_pad", net=net("m"))
+
+        gp_column._left += (gn_pad,)
+        data_gate._left += (d_pad,)
+        m_column._left += (pass_gp, pass_gn)
+        columns = (
+            self.rails("rail_gate"), gate_gate, gn_column, self.gap("gap_gn"), gp_column,
+            phase_gate, self.rails("rail_data"), data_gate, db_column, pass_gate, m_column,
+            clock_gate, keeper, keep_gate, self.rails("rail_store"), store_gate, mb_column,
+            self.gap("gap_out", m_pad, left=mb_li), self.rails("rail_out", left=m_pad),
+            out_gate, q_column,
+        )
+
+        # poly rows
+        low = self.multipolyrow(name="low", rows=(
+            self.polyrow(name="pass_gp_row", elements=(pass_n, pass_gp)),
+            self.polyrow(name="mb_row", elements=(keep_knot, keep_pad)),
+        ))
+        middle = self.multipolyrow(name="middle", rows=(
+            self.polyrow(name="gate_row", elements=(gate_pad, gate_knot)),
+            self.polyrow(name="gn_row", elements=(gn_pad, phase_knot)),
+            self.polyrow(name="d_row", elements=(d_pad, data_knot)),
+            self.polyrow(name="gn_cross", elements=(pass_p, clock_n)),
+            self.polyrow(name="m_row", elements=(store_knot, m_pad, out_knot)),
+        ))
+        high = self.multipolyrow(name="high", rows=(
+            self.polyrow(name="pass_gn_row", elements=(pass_gn, pass_p)),
+            self.polyrow(name="clock_gp_row", elements=(clock_gp, clock_p)),
+        ))
+
+        # li, left to right
+        m1rows = self.m1row(name="gn_row_li", elements=(gn_knot, gn_pad)).multim1row
+        m1columns = (
+            self.m1pin(name="GATE", elements=gate_pad).multim1column,
+            gn_li.multim1column, gp_li.multim1column,
+            self.m1pin(name="D", elements=d_pad).multim1column,
+            db_li.multim1column, m_li.multim1column, mb_li.multim1column,
+            self.m1pin(name="Q", elements=(q_n, q_p)).multim1column,
+        )
+
+        # met1 straps
+        self.strap(net("gn"), (gn_column, high), (pass_gate, high))
+        self.strap(net("gp"), (gp_column, low), (pass_gate, low), (clock_gate, high))
+        self.strap(net("mb"), (mb_column, low), (keep_gate, low))
+        self.strap(net("m"), (m_column, m_p), (m_pad, m_p, "bend"), (m_pad, middle))
+
+        return self.constraints(activecolumns=columns, polyrows=(low, middle, high),
+                                m1rows=m1rows, m1columns=m1columns)
+
+    # ------------------------------------------------------------------------
+    # columns
+    # ------------------------------------------------------------------------
+
+    def rails(self, name, left=()):
+        return self.activecolumn(name=name, connect=False, left=left, elements=(
+            self.vss_sd(name=f"{name}_n"), self.vdd_sd(name=f"{name}_p")))
+
+    def contacts(self, net):
+        nsd = self.signal_nsd(name=f"{net}_n", net=self.net(net), with_contact=True)
+        psd = self.signal_psd(name=f"{net}_p", net=self.net(net), with_contact=True)
+        return nsd, psd, self.activecolumn(name=net, connect=False, elements=(nsd, psd))
+
+    def gate(self, name, nmos, pmos):
+        nfet, pfet = self.transistor(nmos), self.transistor(pmos)
+        if nfet.net is not pfet.net:
+            raise ValueError(f"{self.name}: {nmos} and {pmos} differ in gate net")
+        knot = self.polyknot(name=f"{name}_knot", net=nfet.net)
+        return knot, self.activecolumn(name=name, connect=True, elements=(nfet, knot, pfet))
+
+    def gap(self, name, *pads, left=()):
+        return self.activecolumn(name=name, connect=False, elements=pads, left=left)
 
 
 def su_dlxtp_1():
-    cell = CellBuilder("su_dlxtp_1")
-    cell.strips([
-        # output inverter
-        Strip([Contact("q", "Q", "Q", join=True),
-               Gate("out", "m", "m"),
-               Contact("vss_out", "VGND", "VPWR")], wn=640, wp=1000),
-
-        # storage inverter
-        Strip([Contact("vss_store", "VGND", "VPWR"),
-               Gate("store", "m", "m"),
-               Contact("mb", "mb", "mb", join=True)], wn=420, wp=640),
-
-        # keeper, pass gate, data and clock inverters
-        Strip([Contact("vss_keep", "VGND", "VPWR"),
-               Gate("keep", "mb", "mb", gap=55),
-               Gate("clock_keep", "gn", "gp", cut=(1760, 1970), gap=60),
-               Contact("m", "m", "m", join=True, gap=CLEAR),
-               Gate("pass", "gp", "gn", cut=(1095, 1305), gap=CLEAR),
-               Contact("db", "db", "db", join=True, gap=CLEAR),
-               Gate("data", "D", "D", gap=CLEAR),
-               Contact("vss_data", "VGND", "VPWR"),
-               Gate("phase", "gn", "gn"),
-               Contact("gp", "gp", "gp", join=True)], wn=420, wp=640),
-
-        # gate inverter
-        Strip(gap=30, columns=[Contact("gn", "gn", "gn", join=True),
-               Gate("gate", "GATE", "GATE"),
-               Contact("vss_gate", "VGND", "VPWR")], wn=420, wp=640),
-    ])
-
-    x = cell.x
-
-    # m: both inverter gates on one bar, pad beyond the mb column
-    pad_m = x("mb") + 340
-    cell.poly(x("out"), BAND, pad_m, BAND)
-    cell.poly_contact(pad_m, BAND, horizontal=True)
-    cell.li(pad_m, BAND, x("m"), BAND)
-
-    # mb: pad clear of the storage gate, bar to the keeper gate
-    pad_mb = x("mb") + 205
-    cell.poly_contact(pad_mb, LOW)
-    cell.li(x("mb"), LOW, pad_mb, LOW, width=330)
-    cell.poly(pad_mb, LOW, x("keep"), LOW)
-
-    # gn: pass gate p half to keeper n half under the m column
-    cell.poly(x("clock_keep"), BAND, x("pass"), BAND)
-    cell.poly_contact(x("pass"), HIGH)
-    cell.via(x("pass"), HIGH)
-    cell.via(x("gn"), HIGH)
-    cell.met1(x("gn"), HIGH, x("pass"), HIGH)
-
-    # gn: phase inverter gate from a pad beside the gn column
-    pad_gn = x("gn") - 205
-    cell.poly(x("phase"), BAND, pad_gn, BAND)
-    cell.poly_contact(pad_gn, BAND)
-    cell.li(pad_gn, BAND, x("gn"), BAND, width=330)
-
-    # gp: pass gate n half and keeper p half
-    cell.poly_contact(x("pass"), LOW)
-    cell.poly_contact(x("clock_keep"), HIGH)
-    cell.via(x("pass"), LOW)
-    cell.via(x("gp"), LOW)
-    cell.via(x("clock_keep"), HIGH, horizontal=False)
-    cell.met1(x("gp"), LOW, x("clock_keep"), LOW)
-    cell.met1(x("clock_keep"), LOW, x("clock_keep"), HIGH)
-
-    # data and gate inputs
-    cell.poly_contact(x("data"), BAND)
-    cell.li(x("data"), 715 + 85, x("data"), 2275 - 85)
-    cell.pin("D", x("data") - 85, 715, x("data") + 85, 2275)
-
-    gate_pad = x("vss_gate")
-    cell.poly_contact(gate_pad, BAND)
-    cell.poly(gate_pad, BAND, x("gate"), BAND, width=330)
-    cell.li(gate_pad, 715 + 85, gate_pad, 2275 - 85)
-    cell.pin("GATE", gate_pad - 85, 715, gate_pad + 85, 2275)
-
-    # output
-    q = cell.places["q"]
-    cell.pin("Q", x("q") - 85, q.n_li[0], x("q") + 85, q.p_li[1])
-    return finish(cell, sites=13)
+    fab = hs_factory()
+    cell = Latch(name="su_dlxtp_1", fab=fab)
+    builder = to_builder(cell, "su_dlxtp_1")
+    return finish(builder, sites=round(cell.width / fab.canvas._cell_horplacement_grid))

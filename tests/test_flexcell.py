@@ -1,0 +1,341 @@
+# ----------------------------------------------------------------------------
+# test_flexcell.py  flexcell canvas, tapless frame and export
+# ----------------------------------------------------------------------------
+
+import re
+
+import klayout.db as kdb
+import pytest
+from c4m.flexcell import activecolumnscell as acc
+
+from su130 import flexcell
+from su130.cells.inverter import Inverter, su_inv_1
+from su130.cells.latch import Latch, su_dlxtp_1
+from su130.flexcell import (FlexcellError, contact_offset, hs_canvas, hs_factory,
+                            licon9_clearance, poly_edge_limit, rail_width_limit,
+                            read_schematic)
+from su130.layout import Device
+from su130.template import template
+
+GRID = 0.005
+
+
+def same(value, expected):
+    return value == pytest.approx(expected, abs=1e-9)
+
+
+SCHEMATIC = """\
+.subckt {name} A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w={wn} l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w={wp} l=0.15
+.ends
+"""
+
+
+def inverter(wn=0.74, wp=1.12, name="su_inv_case", folder=None):
+    path = folder / f"{name}.spice"
+    path.write_text(SCHEMATIC.format(name=name, wn=wn, wp=wp))
+    return Inverter(name=name, fab=hs_factory(), schematic=path)
+
+
+def diffusion_outside_rows(cell):
+    rows = cell.canvas._ac_canvas
+    mask = cell.canvas._active.mask
+    bounds = [polygon.shape.bounds
+              for polygon in cell.layout.filter_polygons(mask=mask, split=True)]
+    return [edges for edges in bounds
+            if edges.bottom < rows._nact_bottom - 1e-9 or edges.top > rows._pact_top + 1e-9]
+
+
+@pytest.fixture(scope="module")
+def canvas():
+    return hs_canvas()
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("schematics")
+
+
+@pytest.fixture(scope="module")
+def cell(folder):
+    return inverter(name="su_inv_frame", folder=folder)
+
+
+@pytest.fixture(scope="module")
+def finished():
+    return su_inv_1()
+
+
+# ----------------------------------------------------------------------------
+# canvas
+# ----------------------------------------------------------------------------
+
+def test_canvas_follows_template(canvas):
+    table = template()
+    assert same(canvas._cell_height, table["site_height"])
+    assert same(canvas._cell_horplacement_grid, table["site_width"])
+    assert same(canvas._well_edge_height, table["nwell_bottom"])
+
+
+def test_default_rail_width_is_limit(canvas):
+    limit = rail_width_limit()
+    assert same(canvas._m1_vssrail_width, limit)
+    assert same(canvas._m1_vddrail_width, limit)
+    assert same(limit, poly_edge_limit() + contact_offset())
+
+
+def test_rail_width_limit_by_hand():
+    # poly end cap and half poly space
+    edge = 0.13 + 0.21 / 2
+
+    # li enclosure, licon, diffusion enclosure
+    offset = 0.08 + 0.17 + 0.04
+
+    assert same(poly_edge_limit(), edge)
+    assert same(contact_offset(), offset)
+    assert same(rail_width_limit(), 0.525)
+
+
+def test_rail_width_under_limit_raises():
+    with pytest.raises(FlexcellError, match=r"poly\.2"):
+        hs_canvas(rail_width=rail_width_limit() - GRID)
+
+
+def test_rail_width_at_limit_passes():
+    limit = rail_width_limit()
+    assert same(hs_canvas(rail_width=limit)._m1_vssrail_width, limit)
+
+
+def test_licon9_clearance():
+    # licon.9 plus psdm.5a less licon.14
+    assert same(licon9_clearance(), 0.11 + 0.125 - 0.19)
+    assert same(licon9_clearance(), 0.045)
+
+
+# ----------------------------------------------------------------------------
+# tapless frame
+# ----------------------------------------------------------------------------
+
+def test_frame_draws_no_tap(cell):
+    assert cell._vsstap_lay is None
+    assert cell._vddtap_lay is None
+    assert diffusion_outside_rows(cell) == []
+
+
+def test_stock_frame_draws_taps():
+    # The same canvas under flexcell's own frame, so that a frame falling
+    # back to it would fail the tapless test above.
+    stock = acc.ActiveColumnsCellFrame(name="su_stock_frame", fab=hs_factory())
+    stock.set_width(width=0.96)
+    assert stock._vsstap_lay is not None
+    assert stock._vddtap_lay is not None
+    assert len(diffusion_outside_rows(stock)) > 0
+
+
+# ----------------------------------------------------------------------------
+# sized transistors
+# ----------------------------------------------------------------------------
+
+class FilledInverter(Inverter):
+    """The inverter with flexcell's own widths that fill the rows."""
+
+    def transistor(self, name):
+        device = self.schematic.devices[name]
+        make = self.nmos if device.kind == "nfet" else self.pmos
+        self._placed[name] = mos = make(name=name, net=self.net(device.gate), w_size="max")
+        return mos
+
+
+@pytest.fixture(scope="module")
+def room(folder):
+    inverter(name="su_inv_filled", folder=folder)
+    filled = FilledInverter(name="su_inv_filled", fab=hs_factory(),
+                            schematic=folder / "su_inv_filled.spice")
+    return {name: round(w, 3) for name, w in widths(filled).items()}
+
+
+def sized(device, w, folder):
+    return inverter(wn=w, folder=folder) if device == "XMN" else inverter(wp=w, folder=folder)
+
+
+def widths(cell):
+    return {instance.name: instance.params["w"] for instance in cell.circuit.instances}
+
+
+def test_width_below_minimum_raises(folder):
+    with pytest.raises(FlexcellError, match=r"XMN w = 0\.415 um is below 0\.42"):
+        inverter(wn=0.415, folder=folder)
+
+
+def test_width_at_minimum_passes(folder):
+    assert same(widths(inverter(wn=0.42, folder=folder))["XMN"], 0.42)
+
+
+@pytest.mark.parametrize("device", ["XMN", "XMP"])
+def test_width_filling_row_passes(room, device, folder):
+    assert same(widths(sized(device, room[device], folder))[device], room[device])
+
+
+@pytest.mark.parametrize("device", ["XMN", "XMP"])
+def test_width_far_past_row_raises(room, device, folder):
+    with pytest.raises(FlexcellError, match=device):
+        sized(device, room[device] + 20 * GRID, folder)
+
+
+@pytest.mark.parametrize("device", ["XMN", "XMP"])
+def test_width_one_step_past_row_raises(room, device, folder):
+    with pytest.raises(FlexcellError, match=device):
+        sized(device, room[device] + GRID, folder)
+
+
+# ----------------------------------------------------------------------------
+# version pins
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("package", sorted(flexcell.PINNED))
+def test_other_version_raises(monkeypatch, package):
+    def version(name):
+        return "0.0.0" if name == package else flexcell.PINNED[name]
+
+    monkeypatch.setattr(flexcell.metadata, "version", version)
+    with pytest.raises(FlexcellError, match=re.escape(package)):
+        flexcell.check_versions()
+
+
+# ----------------------------------------------------------------------------
+# exported inverter
+# ----------------------------------------------------------------------------
+
+def test_inverter_width(finished):
+    assert finished.width == 2 * 480
+
+
+def test_inverter_devices(finished):
+    assert finished.devices == [Device("nfet", "A", "VGND", "Y", 740, 150),
+                                Device("pfet", "A", "VPWR", "Y", 1120, 150)]
+
+
+def test_inverter_pins_on_li_columns(finished):
+    li = kdb.Region(finished.cell.shapes(finished.index["li"]))
+    assert sorted(finished.pins) == ["A", "Y"]
+    for pin in finished.pins.values():
+        assert pin.width() == 170
+        assert (kdb.Region(pin) - li).is_empty()
+
+
+# ----------------------------------------------------------------------------
+# schematic binding
+# ----------------------------------------------------------------------------
+
+def write(folder, name, text):
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def test_schematic_missing_raises(folder):
+    with pytest.raises(FlexcellError, match="no schematic"):
+        read_schematic(folder / "nokit_inv.spice", "nokit_inv")
+
+
+def test_schematic_garbled_line_raises(folder):
+    text = SCHEMATIC.format(name="su_inv_garbled", wn=0.74, wp=1.12).replace(
+        "sky130_fd_pr__pfet_01v8", "nokit_pfet")
+    with pytest.raises(FlexcellError, match="line 3 is not a known transistor line"):
+        read_schematic(write(folder, "su_inv_garbled", text), "su_inv_garbled")
+
+
+def test_schematic_without_width_raises(folder):
+    text = SCHEMATIC.format(name="su_inv_nowidth", wn=0.74, wp=1.12).replace("w=0.74 ", "")
+    with pytest.raises(FlexcellError, match="has no width"):
+        read_schematic(write(folder, "su_inv_nowidth", text), "su_inv_nowidth")
+
+
+def test_schematic_other_subcircuit_raises(folder):
+    path = write(folder, "su_inv_other", SCHEMATIC.format(name="su_inv_other", wn=0.74, wp=1.12))
+    with pytest.raises(FlexcellError, match="no subcircuit su_inv_named"):
+        read_schematic(path, "su_inv_named")
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    # a device the columns leave out
+    ("su_inv_extra", ".ends", "XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends",
+     "not placed: XMN2"),
+    # the nfet drawn between VGND and Y, the schematic's between VPWR and Y
+    ("su_inv_swapped", "XMN Y A VGND", "XMN Y A VPWR",
+     "XMN has source and drain VGND, Y in the columns"),
+])
+def test_columns_against_schematic_raise(folder, name, old, new, message):
+    text = SCHEMATIC.format(name=name, wn=0.74, wp=1.12).replace(old, new)
+    with pytest.raises(FlexcellError, match=message):
+        Inverter(name=name, fab=hs_factory(), schematic=write(folder, name, text))
+
+
+def test_strap_with_one_point_raises(cell):
+    with pytest.raises(FlexcellError, match="needs two points"):
+        flexcell.Strap(cell.circuit.nets["A"], [(None, None)])
+
+
+# ----------------------------------------------------------------------------
+# latch columns
+# ----------------------------------------------------------------------------
+
+class MisnamedLatch(Latch):
+    def contacts(self, net):
+        return super().contacts("dbx" if net == "db" else net)
+
+
+class UnknownDeviceLatch(Latch):
+    def gate(self, name, nmos, pmos):
+        return super().gate(name, "XMN9" if nmos == "XMN3" else nmos, pmos)
+
+
+class TwiceLatch(Latch):
+    def gate(self, name, nmos, pmos):
+        return super().gate(name, "XMN1" if nmos == "XMN2" else nmos, pmos)
+
+
+class SwappedLatch(Latch):
+    def contacts(self, net):
+        return super().contacts({"db": "m", "m": "db"}.get(net, net))
+
+
+@pytest.mark.parametrize("cls, message", [
+    (MisnamedLatch, "net dbx is not in the schematic"),
+    (UnknownDeviceLatch, "no device XMN9 in the schematic"),
+    (TwiceLatch, "device XMN1 is placed twice"),
+    (SwappedLatch, "XMN3 has source and drain"),
+])
+def test_latch_column_errors(cls, message):
+    with pytest.raises(FlexcellError, match=message):
+        cls(name="su_dlxtp_1", fab=hs_factory())
+
+
+@pytest.fixture(scope="module")
+def latch():
+    return su_dlxtp_1()
+
+
+def test_latch_width(latch):
+    assert latch.width == 13 * 480
+
+
+def test_latch_devices_follow_schematic(latch):
+    schematic = read_schematic(flexcell.SCHEMATICS / "su_dlxtp_1.spice", "su_dlxtp_1")
+    drawn = sorted((device.kind, device.gate, device.w) for device in latch.devices)
+    expected = sorted((device.kind, device.gate, round(device.w * 1000))
+                      for device in schematic.devices.values())
+    assert drawn == expected
+
+
+def test_latch_row_centre():
+    # n active bottom 0.235, contact row 0.12 + 0.17 + 0.08, li space 0.17,
+    # half a poly row 0.165, then one row pitch 0.54
+    cell = Latch(name="su_dlxtp_1", fab=hs_factory())
+    assert same(cell.ac_canvas._midrow_height, 1.48)
+
+
+def test_inverter_row_centre(cell):
+    # psdm edge 1.66, less licon.9 0.11 and half a licon 0.085
+    assert same(cell.ac_canvas._midrow_height, 1.465)
