@@ -282,23 +282,23 @@ def test_strap_with_one_point_raises(cell):
 # ----------------------------------------------------------------------------
 
 class MisnamedLatch(Latch):
-    def contacts(self, net):
-        return super().contacts("dbx" if net == "db" else net)
+    def contacts(self, net, **options):
+        return super().contacts("dbx" if net == "db" else net, **options)
 
 
 class UnknownDeviceLatch(Latch):
-    def gate(self, name, nmos, pmos):
-        return super().gate(name, "XMN9" if nmos == "XMN3" else nmos, pmos)
+    def gate(self, name, nmos, pmos, **options):
+        return super().gate(name, "XMN9" if nmos == "XMN3" else nmos, pmos, **options)
 
 
 class TwiceLatch(Latch):
-    def gate(self, name, nmos, pmos):
-        return super().gate(name, "XMN1" if nmos == "XMN2" else nmos, pmos)
+    def gate(self, name, nmos, pmos, **options):
+        return super().gate(name, "XMN1" if nmos == "XMN2" else nmos, pmos, **options)
 
 
 class SwappedLatch(Latch):
-    def contacts(self, net):
-        return super().contacts({"db": "m", "m": "db"}.get(net, net))
+    def contacts(self, net, **options):
+        return super().contacts({"db": "m", "m": "db"}.get(net, net), **options)
 
 
 @pytest.mark.parametrize("cls, message", [

@@ -338,7 +338,7 @@ class HsCell(acc.ActiveColumnsCell):
         self._row_canvas = None
         self.straps = []
         self.schematic = read_schematic(schematic or SCHEMATICS / f"{name}.spice", name)
-        self._nets = {"VGND": None, "VPWR": None}
+        self._nets = {}
         self._placed = {}
         super().__init__(name=name, fab=fab)
 

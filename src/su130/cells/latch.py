@@ -30,34 +30,31 @@ class Latch(HsCell):
     def build_generator(self):
         net, mos = self.net, self.transistor
 
-        # inverters and contact columns
+        # GATE inverter and the gn pad for the phase inverter
+        gate_pad = self.polypad(name="gate_pad", net=net("GATE"))
         gate_knot, gate_gate = self.gate("gate", "XMN1", "XMP1")
         gn_n, gn_p, gn_column = self.contacts("gn")
-        gp_n, gp_p, gp_column = self.contacts("gp")
-        phase_knot, phase_gate = self.gate("phase", "XMN2", "XMP2")
-        data_knot, data_gate = self.gate("data", "XMN3", "XMP3")
-        db_n, db_p, db_column = self.contacts("db")
-        m_n, m_p, m_column = self.contacts("m")
-        keep_knot, keep_gate = self.gate("keep", "XMN6", "XMP6")
-        store_knot, store_gate = self.gate("store", "XMN7", "XMP7")
-        mb_n, mb_p, mb_column = self.contacts("mb")
-        out_knot, out_gate = self.gate("out", "XMN8", "XMP8")
-        q_n, q_p, q_column = self.contacts("Q")
-
-        # li columns with contacts
         gn_knot = self.m1knot(name="gn_knot", net=net("gn"))
         gn_li = self.m1column(name="gn_li", elements=(gn_n, gn_knot, gn_p))
-        gp_li = self.m1column(name="gp_li", elements=(gp_n, gp_p))
-        db_li = self.m1column(name="db_li", elements=(db_n, db_p))
-        m_li = self.m1column(name="m_li", elements=(m_n, m_p))
-        mb_li = self.m1column(name="mb_li", elements=(mb_n, mb_p))
+        gn_pad = self.polypad(name="gn_pad", net=net("gn"), left=gn_li)
 
-        # pass gate and clocked keeper, gates split
+        # phase and data inverters
+        gp_n, gp_p, gp_column = self.contacts("gp", left=gn_pad)
+        gp_li = self.m1column(name="gp_li", elements=(gp_n, gp_p))
+        phase_knot, phase_gate = self.gate("phase", "XMN2", "XMP2")
+        d_pad = self.polypad(name="d_pad", net=net("D"), left=phase_gate)
+        data_knot, data_gate = self.gate("data", "XMN3", "XMP3", left=d_pad)
+        db_n, db_p, db_column = self.contacts("db")
+        db_li = self.m1column(name="db_li", elements=(db_n, db_p))
+
+        # pass gate and clocked keeper around m, gates split
         pass_n, pass_p = mos("XMN4"), mos("XMP4")
         pass_gp = self.polypad(name="pass_gp", net=net("gp"))
         pass_gn = self.polypad(name="pass_gn", net=net("gn"))
         pass_gate = self.activecolumn(name="pass", connect=False, left=db_li,
                                       elements=(pass_n, pass_gp, pass_gn, pass_p))
+        m_n, m_p, m_column = self.contacts("m", left=(pass_gp, pass_gn))
+        m_li = self.m1column(name="m_li", elements=(m_n, m_p))
         clock_n, clock_p = mos("XMN5"), mos("XMP5")
         clock_gp = self.polypad(name="clock_gp", net=net("gp"))
         clock_gate = self.activecolumn(name="clock", connect=False, left=m_li,
@@ -66,17 +63,16 @@ class Latch(HsCell):
             self.signal_nsd(name="kn", net=net("kn"), with_contact=False),
             self.signal_psd(name="kp", net=net("kp"), with_contact=False)))
         keep_pad = self.polypad(name="keep_pad", net=net("mb"))
-        keep_gate._elements += (keep_pad,)
+        keep_knot, keep_gate = self.gate("keep", "XMN6", "XMP6", pads=(keep_pad,))
 
-        # input and m pads
-        gate_pad = self.polypad(name="gate_pad", net=net("GATE"))
-        gn_pad = self.polypad(name="gn_pad", net=net("gn"), left=gn_li)
-        d_pad = self.polypad(name="d_pad", net=net("D"), left=phase_gate)
+        # storage and output inverters
+        store_knot, store_gate = self.gate("store", "XMN7", "XMP7")
+        mb_n, mb_p, mb_column = self.contacts("mb")
+        mb_li = self.m1column(name="mb_li", elements=(mb_n, mb_p))
         m_pad = self.polypad(name="m_pad", net=net("m"))
+        out_knot, out_gate = self.gate("out", "XMN8", "XMP8")
+        q_n, q_p, q_column = self.contacts("Q")
 
-        gp_column._left += (gn_pad,)
-        data_gate._left += (d_pad,)
-        m_column._left += (pass_gp, pass_gn)
         columns = (
             self.rails("rail_gate"), gate_gate, gn_column, self.gap("gap_gn"), gp_column,
             phase_gate, self.rails("rail_data"), data_gate, db_column, pass_gate, m_column,
@@ -129,17 +125,19 @@ class Latch(HsCell):
         return self.activecolumn(name=name, connect=False, left=left, elements=(
             self.vss_sd(name=f"{name}_n"), self.vdd_sd(name=f"{name}_p")))
 
-    def contacts(self, net):
+    def contacts(self, net, left=()):
         nsd = self.signal_nsd(name=f"{net}_n", net=self.net(net), with_contact=True)
         psd = self.signal_psd(name=f"{net}_p", net=self.net(net), with_contact=True)
-        return nsd, psd, self.activecolumn(name=net, connect=False, elements=(nsd, psd))
+        return nsd, psd, self.activecolumn(name=net, connect=False, left=left,
+                                           elements=(nsd, psd))
 
-    def gate(self, name, nmos, pmos):
+    def gate(self, name, nmos, pmos, left=(), pads=()):
         nfet, pfet = self.transistor(nmos), self.transistor(pmos)
         if nfet.net is not pfet.net:
             raise ValueError(f"{self.name}: {nmos} and {pmos} differ in gate net")
         knot = self.polyknot(name=f"{name}_knot", net=nfet.net)
-        return knot, self.activecolumn(name=name, connect=True, elements=(nfet, knot, pfet))
+        return knot, self.activecolumn(name=name, connect=True, left=left,
+                                       elements=(nfet, knot, pfet, *pads))
 
     def gap(self, name, *pads, left=()):
         return self.activecolumn(name=name, connect=False, elements=pads, left=left)
