@@ -29,6 +29,9 @@ PINNED = {
     "c4m-pdk-sky130": "0.2.7",
 }
 
+# flexcell's rail nets
+RAIL_NETS = {"vss": "VGND", "vdd": "VPWR"}
+
 # flexcell mask names to su130 layer names; others are redrawn by the finish
 COPIED = {
     "difftap": "diff",
@@ -210,27 +213,16 @@ class _HsConstraints(acc._Constraints):
         """Every transistor keeps flexcell's spacing from the well edge and
         from any poly row over it. flexcell checks only its own widths, and
         the rows are local, so a wide device away from a row is legal."""
-        cell = self.cell
-        canvas = cell.canvas
-        rows = cell.ac_canvas
-        active = canvas._active
+        canvas = self.cell.canvas
+        rows = self.cell.ac_canvas
         space = max(canvas._min_active_poly_space,
-                    _tech().computed.min_space(active, canvas._contact)
+                    _tech().computed.min_space(canvas._active, canvas._contact)
                     - (rows._polyrow_width - canvas._contact.width) / 2)
         reach = rows._polycont_width / 2 + rows._min_contactedgate_pitch / 2
         well = canvas._well_edge_height
         for column in self.activecolumns:
-            for mos, limit in ((column._nmos, well - rows._min_nact_nwell_space),
-                               (column._pmos, well + rows._min_pact_nwell_enclosure)):
-                if mos is None:
-                    continue
-                bounds = mos._placed.bounds(mask=active.mask)
-                if mos is column._nmos and bounds.top > limit + 1e-9:
-                    raise FlexcellError(f"{cell.name}: {mos.name} active reaches {bounds.top:.3f} um, "
-                                        f"within n-well spacing (limit {limit:.3f} um)")
-                if mos is column._pmos and bounds.bottom < limit - 1e-9:
-                    raise FlexcellError(f"{cell.name}: {mos.name} active starts at {bounds.bottom:.3f} um, "
-                                        f"within n-well enclosure (limit {limit:.3f} um)")
+            self._check_column(column, well - rows._min_nact_nwell_space,
+                               well + rows._min_pact_nwell_enclosure, "the n-well edge")
         for multirow in self.polyrows:
             bottom = multirow._y - rows._polyrow_width / 2 - space
             top = multirow._y + rows._polyrow_width / 2 + space + licon9_clearance()
@@ -238,20 +230,22 @@ class _HsConstraints(acc._Constraints):
                 left = min(element._x for element in row) - reach
                 right = max(element._x for element in row) + reach
                 for column in self.activecolumns:
-                    if not left - 1e-9 <= column._x <= right + 1e-9:
-                        continue
-                    for mos in (column._nmos, column._pmos):
-                        if mos is None:
-                            continue
-                        bounds = mos._placed.bounds(mask=active.mask)
-                        if mos is column._nmos and bounds.top > bottom + 1e-9:
-                            raise FlexcellError(
-                                f"{cell.name}: {mos.name} active reaches {bounds.top:.3f} um, "
-                                f"into poly row {row.name} (limit {bottom:.3f} um)")
-                        if mos is column._pmos and bounds.bottom < top - 1e-9:
-                            raise FlexcellError(
-                                f"{cell.name}: {mos.name} active starts at {bounds.bottom:.3f} um, "
-                                f"into poly row {row.name} (limit {top:.3f} um)")
+                    if left - 1e-9 <= column._x <= right + 1e-9:
+                        self._check_column(column, bottom, top, f"poly row {row.name}")
+
+    def _check_column(self, column, nmos_top, pmos_bottom, what):
+        active = self.cell.canvas._active
+        name = self.cell.name
+        if column._nmos is not None:
+            top = column._nmos._placed.bounds(mask=active.mask).top
+            if top > nmos_top + 1e-9:
+                raise FlexcellError(f"{name}: {column._nmos.name} active reaches {top:.3f} um, "
+                                    f"over {nmos_top:.3f} um for {what}")
+        if column._pmos is not None:
+            bottom = column._pmos._placed.bounds(mask=active.mask).bottom
+            if bottom < pmos_bottom - 1e-9:
+                raise FlexcellError(f"{name}: {column._pmos.name} active starts at {bottom:.3f} um, "
+                                    f"under {pmos_bottom:.3f} um for {what}")
 
 
 class _Pin(acc._M1Pin):
@@ -389,10 +383,9 @@ class HsCell(acc.ActiveColumnsCell):
         missing = sorted(set(self.schematic.devices) - set(self._placed))
         if missing:
             raise FlexcellError(f"{self.name}: schematic devices not placed: {', '.join(missing)}")
-        names = {"vss": "VGND", "vdd": "VPWR"}
         for name, mos in self._placed.items():
             device = self.schematic.devices[name]
-            drawn = sorted(names.get(net.name, net.name) for net in (mos._sd1_net, mos._sd2_net))
+            drawn = sorted(RAIL_NETS.get(net.name, net.name) for net in (mos._sd1_net, mos._sd2_net))
             if drawn != sorted((device.drain, device.source)):
                 raise FlexcellError(
                     f"{self.name}: {name} has source and drain {', '.join(drawn)} in the columns, "
@@ -532,11 +525,10 @@ def to_builder(cell, name):
         builder.shape("npc", contact.bbox().enlarged(NPC_LICON, NPC_LICON))
 
     # devices for the build summary
-    names = {"vss": "VGND", "vdd": "VPWR"}
     terminals = {}
     for net in cell.circuit.nets:
         for port in net.childports:
-            terminals[(port.inst.name, port.name)] = names.get(net.name, net.name)
+            terminals[(port.inst.name, port.name)] = RAIL_NETS.get(net.name, net.name)
     for instance in cell.circuit.instances:
         kind = "nfet" if instance.prim is cell.canvas.nmos else "pfet"
         node = lambda port: terminals[(instance.name, port)]
@@ -547,7 +539,7 @@ def to_builder(cell, name):
     # signal pins from flexcell's li pin columns
     marker = pm.tech.primitives["li"].pin
     for net in cell.circuit.nets:
-        if net.name in ("vdd", "vss") or not net.external:
+        if net.name in RAIL_NETS or not net.external:
             continue
         shapes = list(cell.layout.filter_polygons(net=net, mask=marker.mask))
         if len(shapes) != 1:
