@@ -17,6 +17,7 @@ from pdkmaster.design import library as library_
 from pdkmaster.technology import geometry as _geo
 from pdkmaster.io.klayout import export2db
 
+from su130.finish import finish
 from su130.layout import LI_LICON_END, LI_SPACE, NPC_LICON, CellBuilder, Device, box, snap, um
 from su130.primitives import MIN_W
 from su130.template import template
@@ -477,6 +478,14 @@ def read_schematic(path, name):
 # ----------------------------------------------------------------------------
 # export to the strip builder's layers
 # ----------------------------------------------------------------------------
+
+def generate(cell_class, name):
+    """A finished cell of the library from its flexcell class."""
+    factory = hs_factory()
+    cell = cell_class(name=name, fab=factory)
+    sites = round(cell.width / factory.canvas._cell_horplacement_grid)
+    return finish(to_builder(cell, name), sites=sites)
+
 
 def to_builder(cell, name):
     """The cell's devices, poly, contacts and li as a CellBuilder, for the

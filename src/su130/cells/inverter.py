@@ -2,8 +2,7 @@
 # inverter.py  Inverter cells on the flexcell hs canvas
 # ----------------------------------------------------------------------------
 
-from su130.finish import finish
-from su130.flexcell import HsCell, hs_factory, to_builder
+from su130.flexcell import HsCell, generate
 
 
 class Inverter(HsCell):
@@ -35,7 +34,4 @@ class Inverter(HsCell):
 
 
 def su_inv_1():
-    fab = hs_factory()
-    cell = Inverter(name="su_inv_1", fab=fab)
-    builder = to_builder(cell, "su_inv_1")
-    return finish(builder, sites=round(cell.width / fab.canvas._cell_horplacement_grid))
+    return generate(Inverter, "su_inv_1")

@@ -2,8 +2,7 @@
 # latch.py  Transparent-high latch on the flexcell hs canvas
 # ----------------------------------------------------------------------------
 
-from su130.finish import finish
-from su130.flexcell import HsCell, hs_factory, to_builder
+from su130.flexcell import HsCell, generate
 
 
 class Latch(HsCell):
@@ -144,7 +143,4 @@ class Latch(HsCell):
 
 
 def su_dlxtp_1():
-    fab = hs_factory()
-    cell = Latch(name="su_dlxtp_1", fab=fab)
-    builder = to_builder(cell, "su_dlxtp_1")
-    return finish(builder, sites=round(cell.width / fab.canvas._cell_horplacement_grid))
+    return generate(Latch, "su_dlxtp_1")
