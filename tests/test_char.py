@@ -189,12 +189,17 @@ def test_pwl_edge_that_changes_nothing():
     ("!CLK", {"CLK": 1}, 0),
     ("(CLK&IQ)", {"CLK": 1, "IQ": 1}, 1),
     ("!(A&B)|C", {"A": 1, "B": 1, "C": 0}, 0),
+    ("1", {}, 1),
+    ("0", {}, 0),
+    ("!0&A", {"A": 1}, 1),
+    ("(A0&!S) | (A1&S)", {"A0": 0, "A1": 1, "S": 1}, 1),
+    ("(A0&!S) | (A1&S)", {"A0": 0, "A1": 1, "S": 0}, 0),
 ])
 def test_evaluate(expression, levels, value):
     assert evaluate(expression, levels) == value
 
 
-@pytest.mark.parametrize("expression", ["(A", "A)", "A&", "B"])
+@pytest.mark.parametrize("expression", ["(A", "A)", "A&", "B", "2"])
 def test_evaluate_garbled(expression):
     with pytest.raises(ValueError):
         evaluate(expression, {"A": 1})
@@ -296,6 +301,31 @@ def test_library_of_another_corner(tmp_path):
     result = json.loads((CASES / "su_inv_1_tt.json").read_text())
     with pytest.raises(LibertyWriteError, match="characterised at tt_025C_1v80"):
         write_library(tmp_path / "x.lib", Corner("ss_100C_1v60", "ss", 1.6, 100), [result], "lef")
+
+
+TIE_RESULT = {"cell": "su_conb_1", "corner": "tt_025C_1v80", "max_capacitance": {}, "arcs": [],
+              "pins": [], "leakage": [{"when": {}, "power": 2e-17}], "constraints": [],
+              "pulse": []}
+
+
+def tie_library(tmp_path, result):
+    (tmp_path / "su_conb_1.lef").write_text("MACRO su_conb_1\n  SIZE 1.440 BY 3.330 ;\nEND su_conb_1\n")
+    write_library(tmp_path / "x.lib", TT, [result], tmp_path)
+    return (tmp_path / "x.lib").read_text()
+
+
+def test_library_of_a_tie(tmp_path):
+    text = tie_library(tmp_path, TIE_RESULT)
+    assert 'pin ("HI")' in text and 'function : "1" ;' in text
+    assert 'pin ("LO")' in text and 'function : "0" ;' in text
+    assert "max_capacitance" not in text
+    assert "when" not in text
+    assert "cell_leakage_power : 2e-08 ;" in text
+
+
+def test_library_of_a_tie_without_leakage(tmp_path):
+    with pytest.raises(LibertyWriteError, match="no leakage states"):
+        tie_library(tmp_path, {**TIE_RESULT, "leakage": []})
 
 
 def test_library_of_nothing(tmp_path):

@@ -104,6 +104,8 @@ def evaluate(expression, levels):
             return value
         if token in levels:
             return int(levels[token])
+        if token in ("0", "1"):
+            return int(token)
         raise ValueError(f"unknown term {token!r} in {expression!r}")
 
     def both():
@@ -255,8 +257,65 @@ SDLCLKP_1 = Cell(
 
 DLCLKP_2 = replace(DLCLKP_1, name="su_dlclkp_2")
 
+INV_2 = replace(INV_1, name="su_inv_2")
+
+CLKBUF_4 = Cell(
+    name="su_clkbuf_4", inputs=("A",), outputs=("X",), functions={"X": "A"},
+    arcs=(
+        Arc("A", "X", "positive_unate", "combinational", {"A": 0},
+            (("A", 1, "rise"), ("A", 0, "fall"))),
+    ),
+    pins=(
+        PinBench("A", {"A": 0}, (("A", 1, "rise"), ("A", 0, "fall"))),
+    ),
+)
+
+
+def gate2(name, function, enabling):
+    """Two-input inverting gate, each input timed with the other at its
+    `enabling` level."""
+    arcs, pins = [], []
+    for pin, other in (("A", "B"), ("B", "A")):
+        initial = {pin: 0, other: enabling}
+        events = ((pin, 1, "fall"), (pin, 0, "rise"))
+        arcs.append(Arc(pin, "Y", "negative_unate", "combinational", initial, events))
+        pins.append(PinBench(pin, initial, events))
+    return Cell(name=name, inputs=("A", "B"), outputs=("Y",), functions={"Y": function},
+                arcs=tuple(arcs), pins=tuple(pins))
+
+
+NAND2_1 = gate2("su_nand2_1", "!(A&B)", 1)
+NOR2_1 = gate2("su_nor2_1", "!(A|B)", 0)
+
+# Each data arc is timed with the other data input at both levels, and S
+# with the data inputs apart, one way for each sense.
+MUX2_1 = Cell(
+    name="su_mux2_1", inputs=("A0", "A1", "S"), outputs=("X",),
+    functions={"X": "(A0&!S) | (A1&S)"},
+    arcs=(
+        *(Arc("A0", "X", "positive_unate", "combinational", {"A0": 0, "A1": other, "S": 0},
+              (("A0", 1, "rise"), ("A0", 0, "fall"))) for other in (0, 1)),
+        *(Arc("A1", "X", "positive_unate", "combinational", {"A0": other, "A1": 0, "S": 1},
+              (("A1", 1, "rise"), ("A1", 0, "fall"))) for other in (0, 1)),
+        Arc("S", "X", "non_unate", "combinational", {"A0": 0, "A1": 1, "S": 0},
+            (("S", 1, "rise"), ("S", 0, "fall"))),
+        Arc("S", "X", "non_unate", "combinational", {"A0": 1, "A1": 0, "S": 0},
+            (("S", 1, "fall"), ("S", 0, "rise"))),
+    ),
+    pins=(
+        PinBench("A0", {"A0": 0, "A1": 0, "S": 0}, (("A0", 1, "rise"), ("A0", 0, "fall"))),
+        PinBench("A1", {"A0": 0, "A1": 0, "S": 1}, (("A1", 1, "rise"), ("A1", 0, "fall"))),
+        PinBench("S", {"A0": 0, "A1": 1, "S": 0}, (("S", 1, "rise"), ("S", 0, "fall"))),
+    ),
+)
+
+# no input, so leakage and the pin functions only
+CONB_1 = Cell(name="su_conb_1", inputs=(), outputs=("HI", "LO"),
+              functions={"HI": "1", "LO": "0"}, arcs=(), pins=())
+
 CELLS = {cell.name: cell for cell in (INV_1, DLXTP_1, DLCLKP_1, SDLCLKP_1, DLXTN_1, DLRTP_1,
-                                      DLCLKP_2)}
+                                      DLCLKP_2, INV_2, CLKBUF_4, NAND2_1, NOR2_1, MUX2_1,
+                                      CONB_1)}
 
 
 def cell(name):

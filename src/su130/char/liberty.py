@@ -209,7 +209,8 @@ def output_pin(out, cell, result, name):
         out.attribute(cell.gating_pins[name], "true")
     out.attribute("direction", "output")
     out.attribute("function", quoted(cell.functions[name]))
-    out.attribute("max_capacitance", number(result["max_capacitance"][name] / PF))
+    if name in result["max_capacitance"]:
+        out.attribute("max_capacitance", number(result["max_capacitance"][name] / PF))
     out.attribute("power_down_function", quoted("(!VPWR + VGND)"))
     out.attribute("related_ground_pin", quoted("VGND"))
     out.attribute("related_power_pin", quoted("VPWR"))
@@ -251,7 +252,8 @@ def cell_group(out, result, lef):
     for item in result["leakage"]:
         out.open("leakage_power ()")
         out.attribute("value", number(item["power"] / NW))
-        out.attribute("when", quoted(condition(item["when"])))
+        if item["when"]:
+            out.attribute("when", quoted(condition(item["when"])))
         out.close()
     if cell.latch:
         out.open('latch ("IQ", "IQ_N")')

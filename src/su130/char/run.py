@@ -480,7 +480,8 @@ def characterise(cell, corner, netlist, folder):
         raise SimulationError(f"{netlist}: no extracted netlist, run signoff extract first")
     bench = Bench(cell, corner, netlist, Path(folder))
     try:
-        outputs = {output: load_axis(netlist, output) for output in cell.outputs}
+        timed = {arc.output for arc in cell.arcs}
+        outputs = {output: load_axis(netlist, output) for output in cell.outputs if output in timed}
         arcs = {}
         for arc in cell.arcs:
             arcs.setdefault((arc.pin, arc.output), []).append(arc)
