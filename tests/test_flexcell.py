@@ -11,10 +11,11 @@ from c4m.flexcell import activecolumnscell as acc
 from su130 import flexcell
 from su130.cells import clock_gate_flexcell
 from su130.cells.clock_gate_flexcell import ClockGate, DoubleClockGate, su_dlclkp_1, su_dlclkp_2
-from su130.cells.inverter import Inverter, su_inv_1
+from su130.cells.inverter import DoubleInverter, Inverter, su_inv_1, su_inv_2
 from su130.cells.latch import Latch, LatchLow, su_dlxtn_1, su_dlxtp_1
 from su130.cells.reset_latch import ResetLatch, su_dlrtp_1
-from su130.flexcell import (FlexcellError, contact_offset, hs_canvas, hs_factory,
+from su130.cells.tie import TIE_SITES, Tie, su_conb_1
+from su130.flexcell import (FlexcellError, contact_offset, generate, hs_canvas, hs_factory,
                             licon9_clearance, poly_edge_limit, rail_width_limit,
                             read_schematic)
 from su130.layout import Device
@@ -225,6 +226,65 @@ def test_inverter_pins_on_li_columns(finished):
     for pin in finished.pins.values():
         assert pin.width() == 170
         assert (kdb.Region(pin) - li).is_empty()
+
+
+# ----------------------------------------------------------------------------
+# double inverter and tie
+# ----------------------------------------------------------------------------
+
+def test_double_inverter_width():
+    assert su_inv_2().width == 3 * 480
+
+
+def terminals(devices):
+    return sorted((device.kind, device.gate, *sorted((device.left, device.right)), device.w)
+                  for device in devices)
+
+
+def test_double_inverter_fingers_share_output():
+    assert terminals(su_inv_2().devices) == [("nfet", "A", "VGND", "Y", 955)] * 2 + \
+                                            [("pfet", "A", "VPWR", "Y", 1255)] * 2
+
+
+class ThreeFingerInverter(DoubleInverter):
+    fingers = (("XMN1", "XMP1"), ("XMN2", "XMP2"), ("XMN1", "XMP1"))
+
+
+def test_inverter_finger_placed_twice_raises():
+    with pytest.raises(FlexcellError, match="placed twice"):
+        ThreeFingerInverter(name="su_inv_2", fab=hs_factory())
+
+
+@pytest.fixture(scope="module")
+def tie():
+    return su_conb_1()
+
+
+def test_tie_width(tie):
+    assert tie.width == TIE_SITES * 480
+
+
+def test_tie_gates_cross(tie):
+    assert terminals(tie.devices) == [("nfet", "HI", "LO", "VGND", 420),
+                                      ("pfet", "LO", "HI", "VPWR", 420)]
+
+
+def test_tie_is_centred(tie):
+    # half a site of slack on each side, past the diffusion's own 135 nm
+    diffusion = kdb.Region(tie.cell.shapes(tie.index["diff"])).bbox()
+    assert min(diffusion.left, tie.width - diffusion.right) >= 240 + 135
+
+
+def test_tie_pins_on_li(tie):
+    li = kdb.Region(tie.cell.shapes(tie.index["li"]))
+    assert sorted(tie.pins) == ["HI", "LO"]
+    for pin in tie.pins.values():
+        assert (kdb.Region(pin) - li).is_empty()
+
+
+def test_generate_in_fewer_sites_raises():
+    with pytest.raises(FlexcellError, match="need 2 sites, more than 1"):
+        generate(Tie, "su_conb_1", sites=1)
 
 
 # ----------------------------------------------------------------------------

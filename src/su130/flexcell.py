@@ -479,12 +479,22 @@ def read_schematic(path, name):
 # export to the strip builder's layers
 # ----------------------------------------------------------------------------
 
-def generate(cell_class, name):
-    """A finished cell of the library from its flexcell class."""
+def generate(cell_class, name, sites=None):
+    """A finished cell of the library from its flexcell class, centred in
+    `sites` where that is wider than the columns need."""
     factory = hs_factory()
     cell = cell_class(name=name, fab=factory)
-    sites = round(cell.width / factory.canvas._cell_horplacement_grid)
-    return finish(to_builder(cell, name), sites=sites)
+    site = factory.canvas._cell_horplacement_grid
+    needed = round(cell.width / site)
+    builder = to_builder(cell, name)
+    if sites is None or sites == needed:
+        return finish(builder, sites=needed)
+    if sites < needed:
+        raise FlexcellError(f"{name}: the columns need {needed} sites, more than {sites}")
+    shift = snap(um(site) * (sites - needed) // 2)
+    builder.cell.transform(kdb.Trans(shift, 0))
+    builder.pins = {pin: shape.moved(shift, 0) for pin, shape in builder.pins.items()}
+    return finish(builder, sites=sites)
 
 
 def to_builder(cell, name):
