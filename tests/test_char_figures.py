@@ -315,6 +315,8 @@ BENCHES = {
     "su_dlclkp_2":  ("benches/su_dlclkp_2_speed.sp",
                      {"clk_gclk_rise_ps": ("GCLK", "CLK", "cell_rise"),
                       "clk_gclk_fall_ps": ("GCLK", "CLK", "cell_fall")}),
+    "su_inv_2":     ("benches/su_inv_2_speed.sp",
+                     {"a_y_rise_ps": ("Y", "A", "cell_rise"), "a_y_fall_ps": ("Y", "A", "cell_fall")}),
 }
 
 

@@ -4,9 +4,10 @@
 
 from su130.cells.clock_gate import su_sdlclkp_1
 from su130.cells.clock_gate_flexcell import su_dlclkp_1, su_dlclkp_2
-from su130.cells.inverter import su_inv_1
+from su130.cells.inverter import su_inv_1, su_inv_2
 from su130.cells.latch import su_dlxtn_1, su_dlxtp_1
 from su130.cells.reset_latch import su_dlrtp_1
+from su130.cells.tie import su_conb_1
 
 GENERATORS = {
     "su_inv_1":     su_inv_1,
@@ -16,6 +17,8 @@ GENERATORS = {
     "su_dlclkp_1":  su_dlclkp_1,
     "su_dlclkp_2":  su_dlclkp_2,
     "su_sdlclkp_1": su_sdlclkp_1,
+    "su_inv_2":     su_inv_2,
+    "su_conb_1":    su_conb_1,
 }
 
 DIRECTIONS = {
@@ -26,4 +29,6 @@ DIRECTIONS = {
     "su_dlclkp_1":  {"CLK": "INPUT", "GATE": "INPUT", "GCLK": "OUTPUT"},
     "su_dlclkp_2":  {"CLK": "INPUT", "GATE": "INPUT", "GCLK": "OUTPUT"},
     "su_sdlclkp_1": {"CLK": "INPUT", "GATE": "INPUT", "SCE": "INPUT", "GCLK": "OUTPUT"},
+    "su_inv_2":     {"A": "INPUT", "Y": "OUTPUT"},
+    "su_conb_1":    {"HI": "OUTPUT", "LO": "OUTPUT"},
 }

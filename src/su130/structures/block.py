@@ -13,7 +13,9 @@ INPUT   = "chain_in"
 OUTPUT  = "chain_out"
 
 # The chain runs through one pin of each cell, and every other input goes to
-# a block port named for its use, so that each cell is wired as it is used.
+# a block net named for its use, so that each cell is wired as it is used.
+# A side net is a block port unless a tie cell drives it. A tie cell has no
+# chain pin, and its role gives the nets that each copy ties.
 ROLES = {
     "su_inv_1":     ("A",   {}),
     "su_dlxtp_1":   ("D",   {"GATE": "latch_gate"}),
@@ -22,26 +24,50 @@ ROLES = {
     "su_dlclkp_1":  ("CLK", {"GATE": "enable"}),
     "su_dlclkp_2":  ("CLK", {"GATE": "enable"}),
     "su_sdlclkp_1": ("CLK", {"GATE": "enable", "SCE": "scan_enable"}),
+    "su_inv_2":     ("A",   {}),
+    "su_conb_1":    (None,  ({"HI": "latch_reset_b", "LO": "scan_enable"},
+                             {"HI": "enable", "LO": "latch_gate_n"})),
 }
+
+
+def ties(directions, roles, copies):
+    """Tie instances, and the side nets that they drive."""
+    instances, tied = [], set()
+    for cell, pins in directions.items():
+        through, nets = roles.get(cell, ("", {}))
+        if through is not None:
+            continue
+        if len(nets) != copies:
+            raise NetlistError(f"{NAME}: {cell} ties {len(nets)} sets of nets, not {copies}")
+        for copy, outputs in enumerate(nets):
+            if set(outputs) != set(pins) or any(pins[pin] != "OUTPUT" for pin in outputs):
+                raise NetlistError(f"{NAME}: the role of {cell} does not name its outputs "
+                                   f"{sorted(pins)}")
+            instances.append((f"u{copy}_{cell}", cell, outputs))
+            tied.update(outputs.values())
+    return instances, tied
 
 
 def block(directions, roles=ROLES, copies=COPIES):
     if not directions:
         raise NetlistError(f"{NAME}: no cells")
     module = Module(NAME, directions, inputs=[INPUT], outputs=[OUTPUT])
+    tie_instances, tied = ties(directions, roles, copies)
     net = INPUT
     count = 0
     for cell, pins in directions.items():
         if cell not in roles:
             raise NetlistError(f"{NAME}: no role for {cell}")
         through, sides = roles[cell]
+        if through is None:
+            continue
         outputs = [pin for pin, direction in pins.items() if direction == "OUTPUT"]
         if len(outputs) != 1:
             raise NetlistError(f"{NAME}: {cell} has {len(outputs)} outputs, not one")
         if set(pins) != {through, *sides, outputs[0]}:
             raise NetlistError(f"{NAME}: the role of {cell} does not name its pins {sorted(pins)}")
         for port in sides.values():
-            if port not in module.inputs:
+            if port not in module.inputs and port not in tied:
                 module.inputs.append(port)
 
         for _ in range(copies):
@@ -51,7 +77,11 @@ def block(directions, roles=ROLES, copies=COPIES):
             count += 1
 
     # last stage drives the output port
+    if not module.instances:
+        raise NetlistError(f"{NAME}: no cell carries the chain")
     module.instances[-1].pins[outputs[0]] = OUTPUT
+    for name, cell, pins in tie_instances:
+        module.add(name, cell, **pins)
     return module
 
 
