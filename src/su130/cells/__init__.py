@@ -4,12 +4,15 @@
 
 from su130.cells.clock_gate import su_sdlclkp_1
 from su130.cells.clock_gate_flexcell import su_dlclkp_1, su_dlclkp_2
+from su130.cells.gates import su_nand2_1, su_nor2_1
 from su130.cells.inverter import su_inv_1
 from su130.cells.latch import su_dlxtn_1, su_dlxtp_1
 from su130.cells.reset_latch import su_dlrtp_1
 
 GENERATORS = {
     "su_inv_1":     su_inv_1,
+    "su_nand2_1":   su_nand2_1,
+    "su_nor2_1":    su_nor2_1,
     "su_dlxtp_1":   su_dlxtp_1,
     "su_dlxtn_1":   su_dlxtn_1,
     "su_dlrtp_1":   su_dlrtp_1,
@@ -20,6 +23,8 @@ GENERATORS = {
 
 DIRECTIONS = {
     "su_inv_1":     {"A": "INPUT", "Y": "OUTPUT"},
+    "su_nand2_1":   {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
+    "su_nor2_1":    {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
     "su_dlxtp_1":   {"D": "INPUT", "GATE": "INPUT", "Q": "OUTPUT"},
     "su_dlxtn_1":   {"D": "INPUT", "GATE_N": "INPUT", "Q": "OUTPUT"},
     "su_dlrtp_1":   {"D": "INPUT", "GATE": "INPUT", "RESET_B": "INPUT", "Q": "OUTPUT"},

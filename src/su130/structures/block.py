@@ -16,6 +16,8 @@ OUTPUT  = "chain_out"
 # a block port named for its use, so that each cell is wired as it is used.
 ROLES = {
     "su_inv_1":     ("A",   {}),
+    "su_nand2_1":   ("A",   {"B": "nand_b"}),
+    "su_nor2_1":    ("A",   {"B": "nor_b"}),
     "su_dlxtp_1":   ("D",   {"GATE": "latch_gate"}),
     "su_dlxtn_1":   ("D",   {"GATE_N": "latch_gate_n"}),
     "su_dlrtp_1":   ("D",   {"GATE": "latch_gate", "RESET_B": "latch_reset_b"}),

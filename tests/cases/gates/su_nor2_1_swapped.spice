@@ -1,0 +1,11 @@
+* su_nor2_1 with A next to Y
+* ----------------------------------------------------------------------------
+* su_nor2_1_swapped.spice  Series order against the columns
+* ----------------------------------------------------------------------------
+
+.subckt su_nor2_1 A B VGND VNB VPB VPWR Y
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.01 l=0.15
+XMN2 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=1.01 l=0.15
+XMP1 Y A x VPB sky130_fd_pr__pfet_01v8 w=1.255 l=0.15
+XMP2 x B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.255 l=0.15
+.ends
