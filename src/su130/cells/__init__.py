@@ -4,6 +4,7 @@
 
 from su130.cells.clock_gate import su_sdlclkp_1
 from su130.cells.clock_gate_flexcell import su_dlclkp_1, su_dlclkp_2
+from su130.cells.gates import su_nand2_1, su_nor2_1
 from su130.cells.inverter import su_inv_1, su_inv_2
 from su130.cells.latch import su_dlxtn_1, su_dlxtp_1
 from su130.cells.reset_latch import su_dlrtp_1
@@ -19,6 +20,8 @@ GENERATORS = {
     "su_sdlclkp_1": su_sdlclkp_1,
     "su_inv_2":     su_inv_2,
     "su_conb_1":    su_conb_1,
+    "su_nand2_1":   su_nand2_1,
+    "su_nor2_1":    su_nor2_1,
 }
 
 DIRECTIONS = {
@@ -31,4 +34,6 @@ DIRECTIONS = {
     "su_sdlclkp_1": {"CLK": "INPUT", "GATE": "INPUT", "SCE": "INPUT", "GCLK": "OUTPUT"},
     "su_inv_2":     {"A": "INPUT", "Y": "OUTPUT"},
     "su_conb_1":    {"HI": "OUTPUT", "LO": "OUTPUT"},
+    "su_nand2_1":   {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
+    "su_nor2_1":    {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
 }
