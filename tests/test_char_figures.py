@@ -317,6 +317,12 @@ BENCHES = {
                       "clk_gclk_fall_ps": ("GCLK", "CLK", "cell_fall")}),
     "su_inv_2":     ("benches/su_inv_2_speed.sp",
                      {"a_y_rise_ps": ("Y", "A", "cell_rise"), "a_y_fall_ps": ("Y", "A", "cell_fall")}),
+    "su_nand2_1":   ("benches/su_nand2_1_speed.sp",
+                     {"a_y_rise_ps": ("Y", "A", "cell_rise"), "a_y_fall_ps": ("Y", "A", "cell_fall"),
+                      "b_y_rise_ps": ("Y", "B", "cell_rise"), "b_y_fall_ps": ("Y", "B", "cell_fall")}),
+    "su_nor2_1":    ("benches/su_nor2_1_speed.sp",
+                     {"a_y_rise_ps": ("Y", "A", "cell_rise"), "a_y_fall_ps": ("Y", "A", "cell_fall"),
+                      "b_y_rise_ps": ("Y", "B", "cell_rise"), "b_y_fall_ps": ("Y", "B", "cell_fall")}),
 }
 
 

@@ -242,7 +242,7 @@ def terminals(devices):
 
 
 def test_double_inverter_fingers_share_output():
-    assert terminals(su_inv_2().devices) == [("nfet", "A", "VGND", "Y", 955)] * 2 + \
+    assert terminals(su_inv_2().devices) == [("nfet", "A", "VGND", "Y", 1010)] * 2 + \
                                             [("pfet", "A", "VPWR", "Y", 1255)] * 2
 
 

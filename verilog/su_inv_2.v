@@ -13,7 +13,7 @@ module su_inv_2 (
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (0.08107, 0.05320);
+        (A -=> Y) = (0.08132, 0.05155);
     endspecify
 
 endmodule

@@ -343,6 +343,20 @@ class HsCell(acc.ActiveColumnsCell):
         centre = table["implant_split"] - licon9_spacing() - licon.width / 2
         return round(snap(um(centre)) / 1000, 3)
 
+    def raised_row_centre(self):
+        """A single middle row raised until the pmos keeps exactly its
+        n-well enclosure, so that the nmos gets the rest of the middle. The
+        pad contacts then keep 0.235 um from p diffusion (licon.9 with
+        psdm.5a, as Magic checks it) but end under the template's psdm
+        edge."""
+        canvas, rows = self.canvas, self.canvas._ac_canvas
+        contact_space = self.tech.computed.min_space(canvas._active, canvas._contact)
+        space = max(canvas._min_active_poly_space,
+                    contact_space - (rows._polyrow_width - canvas._contact.width) / 2)
+        pmos_bottom = canvas._well_edge_height + rows._min_pact_nwell_enclosure
+        centre = pmos_bottom - licon9_clearance() - space - rows._polyrow_width / 2
+        return round(self.tech.on_grid(round(centre, 6), rounding="floor"), 3)
+
     @property
     def ac_canvas(self):
         if self._row_canvas is None:

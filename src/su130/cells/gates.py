@@ -2,7 +2,7 @@
 # gates.py  Two-input NAND and NOR on the flexcell hs canvas
 # ----------------------------------------------------------------------------
 
-from su130.flexcell import FlexcellError, HsCell, generate, licon9_clearance
+from su130.flexcell import FlexcellError, HsCell, generate
 
 # gate devices of each input, nmos first
 DEVICES = {
@@ -25,17 +25,7 @@ class TwoInput(HsCell):
     """
 
     def row_centre(self):
-        # The pads are raised until the pmos keeps exactly its n-well
-        # enclosure, so that the nmos gets the rest of the middle. Their
-        # contacts then keep 0.235 um from p diffusion (licon.9 with psdm.5a,
-        # as Magic checks it) but end under the template's psdm edge.
-        canvas, rows = self.canvas, self.canvas._ac_canvas
-        contact_space = self.tech.computed.min_space(canvas._active, canvas._contact)
-        space = max(canvas._min_active_poly_space,
-                    contact_space - (rows._polyrow_width - canvas._contact.width) / 2)
-        pmos_bottom = canvas._well_edge_height + rows._min_pact_nwell_enclosure
-        centre = pmos_bottom - licon9_clearance() - space - rows._polyrow_width / 2
-        return round(self.tech.on_grid(round(centre, 6), rounding="floor"), 3)
+        return self.raised_row_centre()
 
     def build_generator(self):
         outer = "B" if self.inner == "A" else "A"

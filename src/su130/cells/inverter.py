@@ -55,6 +55,9 @@ class DoubleInverter(Inverter):
 
     fingers = (("XMN1", "XMP1"), ("XMN2", "XMP2"))
 
+    def row_centre(self):
+        return self.raised_row_centre()
+
 
 def su_inv_1():
     return generate(Inverter, "su_inv_1")
