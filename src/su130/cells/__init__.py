@@ -6,6 +6,7 @@ from su130.cells.clock_gate import su_sdlclkp_1
 from su130.cells.clock_gate_flexcell import su_dlclkp_1, su_dlclkp_2
 from su130.cells.inverter import su_inv_1
 from su130.cells.latch import su_dlxtn_1, su_dlxtp_1
+from su130.cells.mux import su_mux2_1
 from su130.cells.reset_latch import su_dlrtp_1
 
 GENERATORS = {
@@ -16,6 +17,7 @@ GENERATORS = {
     "su_dlclkp_1":  su_dlclkp_1,
     "su_dlclkp_2":  su_dlclkp_2,
     "su_sdlclkp_1": su_sdlclkp_1,
+    "su_mux2_1":    su_mux2_1,
 }
 
 DIRECTIONS = {
@@ -26,4 +28,5 @@ DIRECTIONS = {
     "su_dlclkp_1":  {"CLK": "INPUT", "GATE": "INPUT", "GCLK": "OUTPUT"},
     "su_dlclkp_2":  {"CLK": "INPUT", "GATE": "INPUT", "GCLK": "OUTPUT"},
     "su_sdlclkp_1": {"CLK": "INPUT", "GATE": "INPUT", "SCE": "INPUT", "GCLK": "OUTPUT"},
+    "su_mux2_1":    {"A0": "INPUT", "A1": "INPUT", "S": "INPUT", "X": "OUTPUT"},
 }

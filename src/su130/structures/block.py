@@ -22,6 +22,7 @@ ROLES = {
     "su_dlclkp_1":  ("CLK", {"GATE": "enable"}),
     "su_dlclkp_2":  ("CLK", {"GATE": "enable"}),
     "su_sdlclkp_1": ("CLK", {"GATE": "enable", "SCE": "scan_enable"}),
+    "su_mux2_1":    ("A0",  {"A1": "mux_a1", "S": "mux_select"}),
 }
 
 
