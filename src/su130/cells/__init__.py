@@ -7,6 +7,7 @@ from su130.cells.clock_gate_flexcell import su_dlclkp_1, su_dlclkp_2
 from su130.cells.gates import su_nand2_1, su_nor2_1
 from su130.cells.inverter import su_inv_1, su_inv_2
 from su130.cells.latch import su_dlxtn_1, su_dlxtp_1
+from su130.cells.mux import su_mux2_1
 from su130.cells.reset_latch import su_dlrtp_1
 from su130.cells.tie import su_conb_1
 
@@ -22,6 +23,7 @@ GENERATORS = {
     "su_conb_1":    su_conb_1,
     "su_nand2_1":   su_nand2_1,
     "su_nor2_1":    su_nor2_1,
+    "su_mux2_1":    su_mux2_1,
 }
 
 DIRECTIONS = {
@@ -36,4 +38,5 @@ DIRECTIONS = {
     "su_conb_1":    {"HI": "OUTPUT", "LO": "OUTPUT"},
     "su_nand2_1":   {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
     "su_nor2_1":    {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
+    "su_mux2_1":    {"A0": "INPUT", "A1": "INPUT", "S": "INPUT", "X": "OUTPUT"},
 }

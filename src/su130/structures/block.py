@@ -18,8 +18,6 @@ OUTPUT  = "chain_out"
 # chain pin, and its role gives the nets that each copy ties.
 ROLES = {
     "su_inv_1":     ("A",   {}),
-    "su_nand2_1":   ("A",   {"B": "nand_b"}),
-    "su_nor2_1":    ("A",   {"B": "nor_b"}),
     "su_dlxtp_1":   ("D",   {"GATE": "latch_gate"}),
     "su_dlxtn_1":   ("D",   {"GATE_N": "latch_gate_n"}),
     "su_dlrtp_1":   ("D",   {"GATE": "latch_gate", "RESET_B": "latch_reset_b"}),
@@ -29,6 +27,9 @@ ROLES = {
     "su_inv_2":     ("A",   {}),
     "su_conb_1":    (None,  ({"HI": "latch_reset_b", "LO": "scan_enable"},
                              {"HI": "enable", "LO": "latch_gate_n"})),
+    "su_nand2_1":   ("A",   {"B": "nand_b"}),
+    "su_nor2_1":    ("A",   {"B": "nor_b"}),
+    "su_mux2_1":    ("A0",  {"A1": "mux_a1", "S": "mux_select"}),
 }
 
 
