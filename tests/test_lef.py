@@ -141,7 +141,11 @@ BAD = {
     "label_off_pin": (
         {"a_label": ("li_label", kdb.Text("A", 700, 1495))}, DIRECTIONS, "A is on no li1 pin"),
     "met1_label_not_rail": (
-        {"vpwr_label": ("met1_label", kdb.Text("VDD", 480, 3330))}, DIRECTIONS, "VDD is not a rail"),
+        {"vpwr_label": ("met1_label", kdb.Text("VDD", 480, 3330))}, DIRECTIONS,
+        "VDD is neither a rail nor a li1 pin"),
+    "met1_label_off_pin": (
+        {"a_met1_label": ("met1_label", kdb.Text("A", 260, 2500))}, DIRECTIONS,
+        "A is on no met1 pin"),
     "pin_not_drawn": (
         {}, {"A": "INPUT", "Y": "OUTPUT"}, r"no pin for \['Y'\]"),
     "pin_without_direction": (
@@ -153,6 +157,28 @@ BAD = {
 def test_bad_small_cell_raises(tmp_path, changes, directions, message):
     with pytest.raises(LefError, match=message):
         write_lef(small_gds(tmp_path, **changes), NAME, directions)
+
+
+# a pin whose net also runs on met1
+A_WIRING = {
+    "a_met1":       ("met1",       kdb.Box(115, 1380, 800, 1610)),
+    "a_met1_pin":   ("met1_pin",   kdb.Box(115, 1380, 800, 1610)),
+    "a_met1_label": ("met1_label", kdb.Text("A", 260, 1495)),
+}
+
+
+def test_pin_with_met1_wiring(tmp_path):
+    block = pin_block(write_lef(small_gds(tmp_path, **A_WIRING), NAME, DIRECTIONS), "A")
+    assert layers(block) == {"li1", "met1"}
+    assert rects(block) == [pytest.approx((0.175, 1.055, 0.345, 1.935)),
+                            pytest.approx((0.115, 1.38, 0.8, 1.61))]
+
+
+def test_met1_wiring_without_pin_shape_is_obstruction(tmp_path):
+    changes = {**A_WIRING, "a_met1_pin": None, "a_met1_label": None}
+    text = write_lef(small_gds(tmp_path, **changes), NAME, DIRECTIONS)
+    assert layers(pin_block(text, "A")) == {"li1"}
+    assert "RECT 0.115 1.380 0.800 1.610 ;" in text.split("  OBS")[1]
 
 
 # outline off the origin

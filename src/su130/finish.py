@@ -69,11 +69,17 @@ def finish(builder, sites):
     cell.shapes(npc).clear()
     cell.shapes(npc).insert(region)
 
-    # signal pins
+    # signal pins, and their nets' met1 wiring
     for name, shape in builder.pins.items():
         builder.shape("li_pin", shape)
         centre = shape.center()
         builder.shape("li_label", kdb.Text(name, kdb.Trans(centre.x, centre.y)))
+    for name, region in builder.met1_pins.items():
+        if name not in builder.pins:
+            raise ValueError(f"{builder.name}: met1 of {name}, which has no li pin")
+        cell.shapes(builder.index["met1_pin"]).insert(region)
+        first = next(region.merged().each()).bbox().center()
+        builder.shape("met1_label", kdb.Text(name, kdb.Trans(first.x, first.y)))
 
     # merge each drawn layer
     for name in ("diff", "poly", "li", "met1", "npc"):

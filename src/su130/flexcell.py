@@ -508,6 +508,7 @@ def generate(cell_class, name, sites=None):
     shift = snap(um(site) * (sites - needed) // 2)
     builder.cell.transform(kdb.Trans(shift, 0))
     builder.pins = {pin: shape.moved(shift, 0) for pin, shape in builder.pins.items()}
+    builder.met1_pins = {pin: region.moved(shift, 0) for pin, region in builder.met1_pins.items()}
     return finish(builder, sites=sites)
 
 
@@ -579,6 +580,12 @@ def to_builder(cell, name):
             raise FlexcellError(f"{name}: net {net.name} has {len(shapes)} li pin shapes, not one")
         bounds = shapes[0].shape.bounds
         builder.pin(net.name, um(bounds.left), um(bounds.bottom), um(bounds.right), um(bounds.top))
+
+        # A pin net's met1 wiring is part of the pin, so that a router can
+        # reach the net on met1 where its li pin is crowded.
+        wiring = _region(cell, [net], prims["m1"].mask)
+        if not wiring.is_empty():
+            builder.met1_pins[net.name] = wiring
     return builder
 
 

@@ -140,6 +140,7 @@ class CellBuilder:
     places: dict = field(default_factory=dict)
     devices: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    met1_pins: dict = field(default_factory=dict)   # pin name to its net's met1 wiring
     width: int = 0
 
     def __post_init__(self):

@@ -99,14 +99,14 @@ def write_lef(gds, name, directions):
         shapes = li_pins.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
         if shapes.is_empty():
             raise LefError(f"{name}: label {label} is on no li1 pin shape")
-        pins[label] = ("li1", shapes)
+        pins[label] = [("li1", shapes)]
     for label, point in met1_labels.items():
-        if label not in RAILS:
-            raise LefError(f"{name}: met1 label {label} is not a rail")
+        if label not in RAILS and label not in pins:
+            raise LefError(f"{name}: met1 label {label} is neither a rail nor a li1 pin")
         shapes = met1_pins.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
         if shapes.is_empty():
             raise LefError(f"{name}: label {label} is on no met1 pin shape")
-        pins[label] = ("met1", shapes)
+        pins.setdefault(label, []).append(("met1", shapes))
     missing = (set(directions) | set(RAILS)) - set(pins)
     if missing:
         raise LefError(f"{name}: no pin for {sorted(missing)}")
@@ -115,14 +115,15 @@ def write_lef(gds, name, directions):
         raise LefError(f"{name}: pins {sorted(extra)} have no direction")
 
     for pin in sorted(pins):
-        layer, shapes = pins[pin]
         lines.append(f"  PIN {pin}")
         if pin in RAILS:
             lines += ["    DIRECTION INOUT ;", f"    USE {RAILS[pin][0]} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines += [f"    DIRECTION {directions[pin]} ;", "    USE SIGNAL ;"]
-        lines += ["    PORT", f"      LAYER {layer} ;"]
-        lines += [_rect(box, dbu) for box in _boxes(shapes)]
+        lines.append("    PORT")
+        for layer, shapes in pins[pin]:
+            lines.append(f"      LAYER {layer} ;")
+            lines += [_rect(box, dbu) for box in _boxes(shapes)]
         lines += ["    END", f"  END {pin}"]
 
     # obstructions

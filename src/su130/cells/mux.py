@@ -53,6 +53,27 @@ class MuxConstraints(JoggedConstraints):
         return self.cell.tech.on_grid(licon.width / 2 + spacing - beside, rounding="ceiling")
 
 
+class Clear:
+    """A met1 route position one metal space beside an mcon on a placed
+    column, to its right (side 1) or left (side -1). The mcon's met1 runs
+    on along a route that lands there, or is only as wide as the mcon's
+    side enclosure where a router's via lands on a pin."""
+
+    def __init__(self, cell, column, side=1, via=False):
+        self.cell, self.column, self.side, self.via = cell, column, side, via
+
+    @property
+    def _x(self):
+        prims = self.cell.tech.primitives
+        mcon, met1 = prims["mcon"], prims["m1"]
+        enclosure = mcon.min_top_enclosure[0]
+        wire = mcon.width / 2 + enclosure.first
+        landing = wire if self.via else mcon.width / 2 + enclosure.second
+        return self.cell.tech.on_grid(
+            self.column._x + self.side * (landing + met1.min_space + wire),
+            rounding="ceiling" if self.side > 0 else "floor")
+
+
 class Mux(HsCell):
     """Two-input multiplexer: an S inverter, two tristate inverters that
     share xb, and the output inverter, in one diffusion strip.
@@ -68,6 +89,7 @@ class Mux(HsCell):
     li carries the pins and each contact column's own contacts. met1
     carries sb from both of its contacts to the two pads, S from its pin
     to the crossing, and xb from both of its contacts to the output pad.
+    The two sb routes meet on a met1 column just clear of the S landing.
     """
 
     # three poly rows, column and route helpers
@@ -144,14 +166,21 @@ class Mux(HsCell):
         self.straps.extend((LiPin(net("A0"), a0_gate), LiPin(net("A1"), a1_gate)))
 
         # met1
+        # The two sb routes meet as close to the S landing as spacing
+        # allows, to leave the A1 pin room for a via. The S route is part
+        # of the S pin, because the sb routes leave its li no room.
+        joint = Clear(self, xb_column)
         self.route("sb", (sb_column, bottom), (select_gate, bottom, "bend"),
-                   (select_gate, low, "bend"), (sb_low, low), (stack1, low, "bend"),
-                   (stack1, high, "bend"), (sb_high, high))
+                   (select_gate, low, "bend"), (sb_low, low), (joint, low, "bend"),
+                   (joint, high, "bend"), (sb_high, high))
         self.route("sb", (sb_column, top), (select_gate, top, "bend"),
                    (select_gate, high, "bend"), (sb_high, high))
         self.route("S", (sb_column, middle), (xb_column, middle))
-        self.route("xb", (xb_column, bottom), (out_gate, bottom, "bend"), (out_gate, middle))
-        self.route("xb", (xb_column, xb_p), (out_gate, xb_p, "bend"), (out_gate, middle))
+        # xb turns up to the output pad a via's room left of the X pin
+        turn = Clear(self, x_column, side=-1, via=True)
+        self.route("xb", (xb_column, bottom), (turn, bottom, "bend"), (turn, middle, "bend"),
+                   (out_gate, middle))
+        self.route("xb", (xb_column, xb_p), (turn, xb_p, "bend"), (turn, middle, "bend"))
 
         return MuxConstraints(cell=self, activecolumns=columns, polyrows=(low, middle, high),
                               m1rows=(), m1columns=m1columns)
