@@ -14,7 +14,7 @@ SIGNOFF     ?= signoff
 FLOW_HOME   ?= /opt/orfs/flow
 NUM_CORES   ?= $(shell nproc)
 
-CELLS       := su_inv_1 su_dlxtp_1 su_dlxtn_1 su_dlrtp_1 su_dlclkp_1 su_dlclkp_2 su_sdlclkp_1
+CELLS       := su_inv_1 su_dlxtp_1 su_dlxtn_1 su_dlrtp_1 su_dlclkp_1 su_dlclkp_2 su_sdlclkp_1 su_clkbuf_4
 CORNERS     := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 SOURCES     := $(filter-out src/su130/stream.py,$(wildcard src/su130/*.py src/su130/cells/*.py))
 CHARACTER   := $(filter-out %/verilog.py %/liberty_read.py,$(wildcard src/su130/char/*.py))

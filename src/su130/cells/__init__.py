@@ -2,6 +2,7 @@
 # __init__.py  su130 cell generators by name
 # ----------------------------------------------------------------------------
 
+from su130.cells.buffer import su_clkbuf_4
 from su130.cells.clock_gate import su_sdlclkp_1
 from su130.cells.clock_gate_flexcell import su_dlclkp_1, su_dlclkp_2
 from su130.cells.inverter import su_inv_1
@@ -16,6 +17,7 @@ GENERATORS = {
     "su_dlclkp_1":  su_dlclkp_1,
     "su_dlclkp_2":  su_dlclkp_2,
     "su_sdlclkp_1": su_sdlclkp_1,
+    "su_clkbuf_4":  su_clkbuf_4,
 }
 
 DIRECTIONS = {
@@ -26,4 +28,5 @@ DIRECTIONS = {
     "su_dlclkp_1":  {"CLK": "INPUT", "GATE": "INPUT", "GCLK": "OUTPUT"},
     "su_dlclkp_2":  {"CLK": "INPUT", "GATE": "INPUT", "GCLK": "OUTPUT"},
     "su_sdlclkp_1": {"CLK": "INPUT", "GATE": "INPUT", "SCE": "INPUT", "GCLK": "OUTPUT"},
+    "su_clkbuf_4":  {"A": "INPUT", "X": "OUTPUT"},
 }

@@ -22,6 +22,7 @@ ROLES = {
     "su_dlclkp_1":  ("CLK", {"GATE": "enable"}),
     "su_dlclkp_2":  ("CLK", {"GATE": "enable"}),
     "su_sdlclkp_1": ("CLK", {"GATE": "enable", "SCE": "scan_enable"}),
+    "su_clkbuf_4":  ("A",   {}),
 }
 
 

@@ -1,0 +1,23 @@
+* su_clkbuf_4 schematic
+* ----------------------------------------------------------------------------
+* su_clkbuf_4.spice  Clock buffer with four output fingers
+* ----------------------------------------------------------------------------
+
+.subckt su_clkbuf_4 A VGND VNB VPB VPWR X
+
+* input inverter
+* XMN1 must be no narrower than the output nmos. A narrower XMN1 jogs the
+* shared rail column on both sides and takes the cell to 7 sites.
+XMN1 ab A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XMP1 ab A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.255 l=0.15
+
+* output inverter, four fingers on two X columns
+XMN2 X ab VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XMP2 X ab VPWR VPB sky130_fd_pr__pfet_01v8 w=0.8 l=0.15
+XMN3 X ab VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XMP3 X ab VPWR VPB sky130_fd_pr__pfet_01v8 w=0.8 l=0.15
+XMN4 X ab VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XMP4 X ab VPWR VPB sky130_fd_pr__pfet_01v8 w=0.8 l=0.15
+XMN5 X ab VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XMP5 X ab VPWR VPB sky130_fd_pr__pfet_01v8 w=0.8 l=0.15
+.ends
