@@ -327,6 +327,8 @@ BENCHES = {
                      {"a0_x_rise_ps": ("X", "A0", "cell_rise"), "a0_x_fall_ps": ("X", "A0", "cell_fall"),
                       "a1_x_rise_ps": ("X", "A1", "cell_rise"), "a1_x_fall_ps": ("X", "A1", "cell_fall"),
                       "s_x_rise_ps": ("X", "S", "cell_rise"), "s_x_fall_ps": ("X", "S", "cell_fall")}),
+    "su_clkbuf_4":  ("benches/su_clkbuf_4_speed.sp",
+                     {"a_x_rise_ps": ("X", "A", "cell_rise"), "a_x_fall_ps": ("X", "A", "cell_fall")}),
 }
 
 

@@ -2,6 +2,7 @@
 # __init__.py  su130 cell generators by name
 # ----------------------------------------------------------------------------
 
+from su130.cells.buffer import su_clkbuf_4
 from su130.cells.clock_gate import su_sdlclkp_1
 from su130.cells.clock_gate_flexcell import su_dlclkp_1, su_dlclkp_2
 from su130.cells.gates import su_nand2_1, su_nor2_1
@@ -24,6 +25,7 @@ GENERATORS = {
     "su_nand2_1":   su_nand2_1,
     "su_nor2_1":    su_nor2_1,
     "su_mux2_1":    su_mux2_1,
+    "su_clkbuf_4":  su_clkbuf_4,
 }
 
 DIRECTIONS = {
@@ -39,4 +41,5 @@ DIRECTIONS = {
     "su_nand2_1":   {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
     "su_nor2_1":    {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"},
     "su_mux2_1":    {"A0": "INPUT", "A1": "INPUT", "S": "INPUT", "X": "OUTPUT"},
+    "su_clkbuf_4":  {"A": "INPUT", "X": "OUTPUT"},
 }

@@ -30,6 +30,7 @@ ROLES = {
     "su_nand2_1":   ("A",   {"B": "nand_b"}),
     "su_nor2_1":    ("A",   {"B": "nor_b"}),
     "su_mux2_1":    ("A0",  {"A1": "mux_a1", "S": "mux_select"}),
+    "su_clkbuf_4":  ("A",   {}),
 }
 
 
