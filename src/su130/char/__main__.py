@@ -16,7 +16,8 @@ from su130.char.run import characterise, save
 from su130.char.spice import read_corners
 
 # longest first, so that the pool ends together
-ORDER = ("su_sdlclkp_1", "su_dlrtp_1", "su_dlclkp_2", "su_dlclkp_1", "su_dlxtn_1", "su_dlxtp_1")
+ORDER = ("su_sdlclkp_1", "su_dlrtp_1", "su_dlclkp_2", "su_dlclkp_1", "su_mux2_1", "su_dlxtn_1",
+         "su_dlxtp_1", "su_nand2_1", "su_nor2_1", "su_clkbuf_4", "su_inv_2")
 
 
 def job(arguments):

@@ -43,6 +43,12 @@ The cells built so far are listed below. Widths are from `signoff run signoff/su
 | su_sdlclkp_1 | GCLK = CLK and (GATE or SCE), latched while CLK is low | CLK, GATE, SCE, GCLK | 14 | 14 | sky130_fd_sc_hs__sdlclkp_1 (16) |
 | su_dlxtn_1 | Q follows D while GATE_N is low | D, GATE_N, Q | 13 | 13 | sky130_fd_sc_hs__dlxtn_1 (14) |
 | su_dlrtp_1 | as su_dlxtp_1, Q and the stored state low while RESET_B is low | D, GATE, RESET_B, Q | 15 | 14 | sky130_fd_sc_hs__dlrtp_1 (14) |
+| su_inv_2 | Y = !A, twice the drive | A, Y | 3 | 3 | sky130_fd_sc_hs__inv_2 (3) |
+| su_clkbuf_4 | X = A, clock buffer | A, X | 6 | 6 | sky130_fd_sc_hs__clkbuf_4 (6) |
+| su_conb_1 | HI = 1, LO = 0 | HI, LO | 3 | 3 | sky130_fd_sc_hs__conb_1 (3) |
+| su_nand2_1 | Y = !(A & B) | A, B, Y | 3 | 3 | sky130_fd_sc_hs__nand2_1 (3) |
+| su_nor2_1 | Y = !(A \| B) | A, B, Y | 3 | 3 | sky130_fd_sc_hs__nor2_1 (3) |
+| su_mux2_1 | X = S ? A1 : A0 | A0, A1, S, X | 8 | 8 | sky130_fd_sc_hs__mux2_1 (9) |
 
 Every cell also has VPWR, VGND, VPB and VNB. The cells are tapless, as the hs cells are, so VPB is the n-well and VNB the substrate, and both are tied to the rails by the platform's `sky130_fd_sc_hs__tapvpwrvgnd_1` in every row. The LEF abstracts carry no VPB or VNB pin, because the platform's technology LEF has no well layer.
 
@@ -50,11 +56,15 @@ The latch uses a data inverter, a transmission gate, a storage inverter with a c
 
 su_dlxtn_1 is the same latch with the phases the other way round. The first inverter's output, high while GATE_N is low, drives the pass gate's nmos and the keeper's pmos. su_dlrtp_1 buffers D twice, so that the storage node equals D, and replaces the storage inverter with a NAND of the storage node and RESET_B, whose output drives the keeper and the output inverter. A low RESET_B therefore clears the stored state through the keeper and forces Q low whatever GATE does.
 
+The combinational cells serve the test die's dividers, decoders, scan path and output selection, so that the die needs no kit cell other than tap and fill. su_inv_2 is su_inv_1 in two fingers around one output column. su_clkbuf_4 is an input inverter and a four-finger output inverter in one diffusion strip. su_nand2_1 and su_nor2_1 put the input whose series device is next to Y (A in the NAND, B in the NOR) on the inner gate. su_mux2_1 is two tristate inverters that share an internal node, selected by S and its complement from a small S inverter, followed by an output inverter, so that X is buffered. Each tristate has its data transistors next to the rail and its select transistors next to the shared node.
+
+su_conb_1 ties HI and LO through a transistor each, with the gates crossed: the pmos, gated by LO, pulls HI up, and the nmos, gated by HI, pulls LO down, so no gate is tied straight to a rail. It has no input, so sign-off's logic and arcs checks cannot judge it. The bench `benches/su_conb_1_levels.sp` stands in. It ramps the supply from 0 in 1 us with each tie driving four cell inputs of the die, and two specification rows require HI within 1 % of VPWR and LO within 1 % of VGND 2 us later, at every corner. Its Liberty gives its leakage and the pin functions `1` and `0`.
+
 The clock gates hold the same latch, transparent while CLK is low, and drive GCLK from a NAND of CLK and the stored enable followed by an output inverter. CLK is inverted twice inside the cell for the latch phases. In su_sdlclkp_1 the data inverter is a NOR of GATE and SCE. The phases and the stored enable run on met1 inside the cells. In su_dlclkp_1 the NAND's CLK transistor is the one next to VGND, so that the NAND and the clock inverter share a rail column with the CLK pad on it. su_sdlclkp_1 keeps the CLK transistor next to the NAND output.
 
 ### 2.1 Layout base
 
-su_inv_1, su_dlxtp_1, su_dlclkp_1 and su_dlclkp_2 are generated with c4m-flexcell, as the statement of work asks. Each is a class of flexcell active columns (transistor columns, shared diffusion, gate columns, poly rows, li rows and columns) on an hs canvas, and `src/su130/finish.py` then adds the template's met1 and li rails, n-well, implants, npc band, areaid.standardc, boundary and pin labels. The transistors and nets are taken by name from the hand-written schematic in `cells/`, and the generator stops when a device's source and drain, which flexcell derives from the column order, differ from the schematic.
+Every cell but su_sdlclkp_1 is generated with c4m-flexcell, as the statement of work asks. Each is a class of flexcell active columns (transistor columns, shared diffusion, gate columns, poly rows, li rows and columns) on an hs canvas, and `src/su130/finish.py` then adds the template's met1 and li rails, n-well, implants, npc band, areaid.standardc, boundary and pin labels. The transistors and nets are taken by name from the hand-written schematic in `cells/`, and the generator stops when a device's source and drain, which flexcell derives from the column order, differ from the schematic.
 
 The canvas (`src/su130/flexcell.py`) is built from the row template table. Height, placement grid and well edge are the template's. The other settings are listed below.
 
@@ -62,10 +72,12 @@ The canvas (`src/su130/flexcell.py`) is built from the row template table. Heigh
 |---|---|---|
 | rail width | 0.525 um | flexcell places the source contacts by its rail width, so the least width that keeps gate poly half a poly space inside the row (poly.2 across a shared rail) puts the nmos active at 0.235 um. The finish cuts flexcell's wide li rail back to the template's li strip with a strap over each rail contact. |
 | frame | no taps | The hs cells are tapless, and flexcell's own frame always draws both taps. |
-| row centre | 1.465 um, or set by the cell | flexcell centres its rows 0.08 um under the well edge. One row of pads sits licon.9 clear of the template's psdm edge. su_dlxtp_1 and the two flexcell clock gates have three rows and put the lowest just over one contact row of their narrowest nmos (1.48 um). |
+| row centre | 1.465 um, or set by the cell | flexcell centres its rows 0.08 um under the well edge. One row of pads sits licon.9 clear of the template's psdm edge. su_dlxtp_1 and the two flexcell clock gates have three rows and put the lowest just over one contact row of their narrowest nmos (1.48 um). su_inv_2, su_nand2_1 and su_nor2_1 raise their one row until the pmos keeps exactly its n-well enclosure (1.52 um), which gives the nmos 1.01 um. Their pad contacts then end 0.055 um under the psdm edge and keep 0.235 um from p diffusion, which Magic and the kit's KLayout deck pass. |
+| width | the columns' own, or set by the cell | su_conb_1's columns fit 2 sites, but its pads then sit at the cell sides, where npc islands off the template's band would meet a neighbour's. The generator centres the columns in 3 sites. |
 | pmos clearance | 0.045 um | flexcell keeps a poly contact licon.14 from diffusion, while licon.9 with psdm.5a asks 0.235 um from p diffusion. |
-| met1 straps | su_dlxtp_1, su_dlclkp_1 and su_dlclkp_2 | flexcell's active-column cells route in poly and li only. The latch's crossing nets run on met1 between mcon landings. The flexcell clock gates also run nets on met1 tracks 0.5 um from each rail centre line and one wire pitch under the upper one. |
-| diffusion jog | su_dlclkp_1 and su_dlclkp_2 | flexcell jogs the diffusion only between its own minimum and filling widths. A column between transistors of different schematic widths is set 0.275 um from the narrower gate, so that its poly keeps 0.075 um from the wider diffusion (poly.4). |
+| met1 straps | su_dlxtp_1, su_dlclkp_1, su_dlclkp_2, su_clkbuf_4 and su_mux2_1 | flexcell's active-column cells route in poly and li only. The latch's crossing nets run on met1 between mcon landings. The flexcell clock gates also run nets on met1 tracks 0.5 um from each rail centre line and one wire pitch under the upper one. su_clkbuf_4 runs its internal node on the upper track, and su_mux2_1 runs the S complement, S and the shared node on met1. |
+| pin access | every cell | Each signal pin keeps room on its li for an mcon and its met1 landing one metal space from every met1 wire of the cell (`tests/test_pin_access.py`), because OpenROAD stops on a pin it cannot reach. Where a pin's net also runs on met1, as S of su_mux2_1 does, that met1 is drawn as part of the pin and the LEF gives the pin on li1 and met1. |
+| diffusion jog | su_dlclkp_1, su_dlclkp_2, su_clkbuf_4 and su_mux2_1 | flexcell jogs the diffusion only between its own minimum and filling widths. A column between transistors of different schematic widths is set 0.275 um from the narrower gate, so that its poly keeps 0.075 um from the wider diffusion (poly.4). Beside the uncontacted stack nodes of su_mux2_1, whose diffusion is wider than a contacted column's, the jog is 0.285 um. |
 
 su_dlclkp_2 is a subclass of the su_dlclkp_1 generator that draws the output inverter and the NAND differently and keeps the clock inverter and the latch. A rail column at the cell edge holds the nb pad, the two output fingers share the GCLK column, and the NAND shares the other output rail column with its mb nmos. The CLK poly row runs from the NAND's CLK gate across the nb contact column and a diffusion gap to the CLK pad on the clock inverter's rail column. nb runs on met1 from both NAND contacts to the edge pad, and mb lands on a pad on the NAND's own mb gate.
 
@@ -75,7 +87,7 @@ The technology of c4m-pdk-sky130 holds licon.9 as a 0.11 um space from a poly co
 
 ### 2.2 Sizing
 
-The sequential cells and su_inv_1 are sized for speed at tt, an input slew of 0.1 ns and a 10 fF load, against the hs Liberty at the same point, within their width goals. Each main arc is a bench in `benches/` (`CELL_speed.sp`), run by `signoff run` on the extracted netlist, and its figure has a goal in `signoff/su130.limits.toml`. The device widths that set these arcs are listed below.
+Every cell but su_conb_1 is sized for speed at tt, an input slew of 0.1 ns and a 10 fF load, against the hs Liberty at the same point, within their width goals. Each main arc is a bench in `benches/` (`CELL_speed.sp`), run by `signoff run` on the extracted netlist, and its figure has a goal in `signoff/su130.limits.toml`. The device widths that set these arcs are listed below.
 
 | cell | devices and widths (um) |
 |---|---|
@@ -86,6 +98,12 @@ The sequential cells and su_inv_1 are sized for speed at tt, an input slew of 0.
 | su_dlclkp_1 | NAND nmos 0.955 each, NAND pmos 1.255 (CLK) and 0.64 (mb), output 0.74 / 1.255, latch at 0.42 / 0.64 |
 | su_dlclkp_2 | NAND nmos 0.97 each, NAND pmos 1.255 (CLK) and 0.42 (mb), output two fingers of 0.74 / 1.255, latch at 0.42 / 0.64 |
 | su_sdlclkp_1 | as drawn by the strip builder, NAND and output at 0.64 / 1.0, latch at 0.42 / 0.64 |
+| su_inv_2 | two fingers of 1.01 / 1.255 |
+| su_clkbuf_4 | input 0.74 / 1.255, four output fingers of 0.74 / 0.8 |
+| su_conb_1 | 0.42 / 0.42 |
+| su_nand2_1 | nmos 1.01 each in series, pmos 1.255 each |
+| su_nor2_1 | nmos 1.01 each, pmos 1.255 each in series |
+| su_mux2_1 | S inverter 0.64 / 1.255, data devices 0.97 / 1.255, select devices 0.42 / 0.75, output 0.97 / 1.255 |
 
 The figures of `signoff run signoff/su130.toml` are listed below, rise and fall of the output, beside the hs Liberty's.
 
@@ -114,7 +132,7 @@ The template is one table in `src/su130/template.py`, read from the platform's t
 
 ## 5 Routed block
 
-The block su_block is a chain through two instances of every row cell, written as structural Verilog by `src/su130/structures/block.py`. The chain runs through one input of each cell (A of an inverter, D of a latch, CLK of a clock gate), and every other input is a block port of its own. It is placed and routed by OpenROAD with `flow/route.tcl` on the sky130hs platform, using the platform's technology LEF, track, tap and PDN scripts, and its tap and fill cells only. The floorplan is in `flow/su_block.mk`. Placement is driven by wirelength only and no timing is run, because the flow does not read the su130 Liberty yet.
+The block su_block is a chain through two instances of every row cell, written as structural Verilog by `src/su130/structures/block.py`. The chain runs through one input of each cell (A of an inverter, buffer or gate, A0 of the multiplexer, D of a latch, CLK of a clock gate), and every other input goes to a block net named for its use. The two su_conb_1 instances tie four of those nets (RESET_B of the reset latches and the clock-gate enables high, SCE and GATE_N low), as the rings of the test die will hold their latches open and clock gates enabled, and the rest are block ports. It is placed and routed by OpenROAD with `flow/route.tcl` on the sky130hs platform, using the platform's technology LEF, track, tap and PDN scripts, and its tap and fill cells only. The floorplan is in `flow/su_block.mk`. Placement is driven by wirelength only and no timing is run, because the flow does not read the su130 Liberty yet.
 
 The GDS is streamed by `src/su130/stream.py` in klayout.db from the routed DEF, the su130 GDS and the platform GDS. Only the layer map is taken from the platform's KLayout technology file, because this KLayout does not read its purpose suffixes and its LEF paths count from the DEF's folder. The LEF files are given by whole path, the top-level pins are copied from the pin purpose to the drawing purpose, and any reader warning, empty cell or missing via ends the stream with an error. `signoff run` judges the block in its routed check (DRC in Magic and KLayout, and LVS).
 
