@@ -70,7 +70,7 @@ listed below.
    * - integration, constraint and pulse runs
      - gear, reltol 1e-3, trtol 0.15
    * - largest step, delay and energy runs
-     - a tenth of the fastest input ramp, within 1 ps to 10 ps
+     - 10 ps
    * - largest step, constraint and pulse runs
      - 20 ps
    * - output settling time after an edge
@@ -85,6 +85,12 @@ listed below.
 At ff, with a 10 ps step and the default trtol, the 20 to 80 % slew of a
 fast output came out 2.5 ps long against a 0.5 ps step. trtol 0.15 brings
 delay within 0.1 ps and slew within 0.4 ps of the fine run at the same cost.
+Each ramp's corners are breakpoints of its PWL source, so ngspice steps
+finely there whatever the largest step. The largest step was a tenth of the
+fastest input ramp before the thirteen cells were characterised together.
+A 10 ps step throughout moved no delay of su_dlrtp_1 at tt, or of su_inv_1
+and su_mux2_1 at ff, by more than 0.25 ps, and no transition by more than
+0.4 ps, and it takes about a third less time.
 With trapezoidal integration the supply current rang after the sharpest
 edges, which upset the leakage taken off each energy window, so every run is
 integrated with gear.
@@ -126,16 +132,55 @@ the output's ``max_capacitance``. The ends of the load axis are listed below.
    * - su_sdlclkp_1 GCLK
      - 1.00
      - 0.150
+   * - su_inv_2 Y
+     - 2.51
+     - 0.377
+   * - su_clkbuf_4 X
+     - 3.20
+     - 0.480
+   * - su_nand2_1 Y
+     - 2.51
+     - 0.377
+   * - su_nor2_1 Y
+     - 1.255
+     - 0.188
+   * - su_mux2_1 X
+     - 1.255
+     - 0.188
+
+The outputs of su_conb_1 have no timing, so they have no load axis and no
+``max_capacitance``, as on the hs cell. The series pmos of su_nor2_1 counts
+once, because only the device next to Y has Y as a terminal.
 
 A table bends sharply where a point lies more than 15 % of its value off the
 straight line through its two neighbours along either axis. A point is then
 added in the middle of both intervals beside it (the geometric middle), up to
-two on each axis, and the table is simulated there. Only su_inv_1 gains
-points, so its tables are 9 by 7 at tt_025C_1v80 and 9 by 9 at
-ff_n40C_1v95. Where an arc has
-several side states (CLK to GCLK of su_sdlclkp_1 with GATE, SCE or both high)
-each state is simulated, and every entry is the state with the longest delay,
-with its own slew and energy.
+two on each axis, and the table is simulated there. The tables that gain
+points are listed below, and every other table is 7 by 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tables of 9 by 7
+     - tables of 9 by 9
+   * - tt_025C_1v80
+     - su_inv_1, su_nor2_1 B to Y
+     - su_inv_2
+   * - ss_100C_1v60
+     - su_mux2_1 S to X
+     - none
+   * - ff_n40C_1v95
+     - su_mux2_1 S to X
+     - su_inv_1, su_inv_2, su_nand2_1 and su_nor2_1 (both inputs)
+
+Where an arc has several side states, each state is simulated, and every
+entry is the state with the longest delay, with its own slew and energy.
+CLK to GCLK of su_sdlclkp_1 is run with GATE, SCE or both high. A0 and A1 of
+su_mux2_1 are run with the other data input at both levels, and S with the
+data inputs apart, once for each sense, so its arc is ``non_unate``. Each
+input of su_nand2_1 and su_nor2_1 is run with the other at its
+non-controlling level.
 
 Constraint tables are 3 by 3, with both slews at 0.01, 0.1 and 1.0 ns and a
 10 fF load. The pulse width of the latch enable is found with 0.01 ns edges.
@@ -333,6 +378,73 @@ energy of one rise and one fall.
      - 95.4 / 53.3
      - 82.0 / 49.0
      - 50.6 / 57.8
+   * - su_inv_2
+     - A to Y
+     - 69.6 / 43.4
+     - 68.8 / 44.4
+     - 52.8 / 31.4
+     - 52.5 / 36.0
+     - 11.3 / 20.1
+   * - su_clkbuf_4
+     - A to X
+     - 119.2 / 127.4
+     - 124.1 / 130.3
+     - 40.0 / 27.2
+     - 38.0 / 32.8
+     - 57.1 / 49.6
+   * - su_nand2_1
+     - A to Y
+     - 98.6 / 78.6
+     - 95.0 / 82.5
+     - 84.2 / 60.3
+     - 80.0 / 70.0
+     - 9.3 / 14.1
+   * - su_nand2_1
+     - B to Y
+     - 107.7 / 79.4
+     - 100.2 / 81.6
+     - 89.8 / 56.8
+     - 84.6 / 67.7
+     - 13.4 / 16.8
+   * - su_nor2_1
+     - A to Y
+     - 166.9 / 68.6
+     - 151.2 / 70.9
+     - 164.6 / 45.6
+     - 148.9 / 53.5
+     - 14.3 / 23.6
+   * - su_nor2_1
+     - B to Y
+     - 155.9 / 64.2
+     - 141.8 / 66.0
+     - 164.5 / 43.7
+     - 149.1 / 50.5
+     - 10.1 / 12.9
+   * - su_mux2_1
+     - A0 to X
+     - 157.0 / 192.3
+     - 140.7 / 196.1
+     - 82.5 / 52.5
+     - 87.3 / 69.9
+     - 34.2 / 35.9
+   * - su_mux2_1
+     - A1 to X
+     - 156.4 / 194.3
+     - 145.5 / 182.5
+     - 82.3 / 52.5
+     - 87.0 / 68.1
+     - 34.3 / 34.4
+   * - su_mux2_1
+     - S to X
+     - 199.5 / 209.1
+     - 198.2 / 223.7
+     - 82.5 / 52.5
+     - 86.6 / 60.8
+     - 47.4 / 59.5
+
+Where the hs Liberty gives an arc for several side states (``when``), the
+slowest state is listed, as the su130 tables take it. The su_inv_2 row is the
+table's, which reads about 1 ps under the speed bench at 10 fF (section 7).
 
 The input capacitances are listed below in fF, beside the hs cells'.
 
@@ -363,6 +475,31 @@ The input capacitances are listed below in fF, beside the hs cells'.
    * - su_sdlclkp_1
      - CLK 4.18, GATE 2.08, SCE 2.09
      - CLK 12.88, GATE 2.31, SCE 2.30
+   * - su_inv_2
+     - A 6.79
+     - A 5.41
+   * - su_clkbuf_4
+     - A 3.28
+     - A 2.62
+   * - su_nand2_1
+     - A 3.56, B 3.56
+     - A 2.86, B 2.77
+   * - su_nor2_1
+     - A 3.60, B 3.51
+     - A 3.03, B 2.90
+   * - su_mux2_1
+     - A0 3.33, A1 3.38, S 5.87
+     - A0 3.06, A1 2.71, S 5.14
+
+su_clkbuf_4 meets its delays at 10 fF with output fingers of 0.74 um nmos
+and 0.8 um pmos, because its input pmos (1.255 um, at the n-well edge) sets
+how fast the output gates rise. Its edges are therefore unequal at large
+loads. At 0.1 ns and 100 fF its table gives 273.8 / 204.2 ps delay and
+262.4 / 104.9 ps transition (rise / fall), where hs clkbuf_4 gives 247.9 /
+242.7 ps and 208.9 / 163.4 ps. In a trial build with output fingers of
+0.5 um nmos and 1.255 um pmos, the speed bench (``signoff sim``, tt) gave
+transitions of 169.3 / 154.4 ps at 100 fF, but a fall delay of 145.6 ps at
+10 fF, 16 ps over the goal.
 
 The constraints at tt with both slews at 0.1 ns are listed below, as rise and
 fall of the constrained pin, beside the hs Liberty's.
@@ -458,11 +595,12 @@ and data inverters stay at 0.42 and 0.64 um.
 ===========
 
 The run below was made with ``taskset -c 0,1 make char`` on this 8-core
-machine held to 2 cores, so the pool had 2 workers. The seven cells at three
-corners took 336 s of wall time. The four central cells alone took 166 s
-before the CLK high phase went back to 1 ns, against their budget of
-5 minutes, and the budget of all thirteen cells of the library is
-10 minutes. The runs and seconds of each job are listed below.
+machine held to 2 cores, so the pool had 2 workers. The thirteen cells at
+three corners took 498 s of wall time, against the budget of 10 minutes. The
+same run with the largest step at a tenth of the fastest input ramp took
+640 s. In that run the jobs of the seven cells of the earlier timed run added
+up to 997 s, where they had added up to 664 s on the machine of that run, so
+this machine ran about 1.5 times slower. The runs and seconds of each job are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -472,39 +610,62 @@ before the CLK high phase went back to 1 ns, against their budget of
      - ss runs / s
      - ff runs / s
    * - su_sdlclkp_1
-     - 493 / 48.5
-     - 498 / 53.9
-     - 476 / 52.5
+     - 493 / 64.1
+     - 498 / 62.5
+     - 476 / 58.5
    * - su_dlrtp_1
-     - 530 / 57.0
-     - 532 / 63.1
-     - 561 / 66.5
+     - 530 / 66.6
+     - 532 / 65.4
+     - 561 / 71.8
    * - su_dlclkp_2
-     - 252 / 28.4
-     - 256 / 30.3
-     - 254 / 31.7
+     - 252 / 30.1
+     - 256 / 31.1
+     - 254 / 33.8
    * - su_dlclkp_1
-     - 256 / 22.5
-     - 265 / 22.1
-     - 254 / 24.0
+     - 256 / 27.9
+     - 265 / 28.5
+     - 254 / 30.2
+   * - su_mux2_1
+     - 298 / 36.5
+     - 326 / 39.6
+     - 326 / 41.6
    * - su_dlxtn_1
-     - 310 / 24.5
-     - 325 / 26.5
-     - 301 / 26.2
+     - 310 / 29.7
+     - 325 / 32.1
+     - 301 / 35.9
    * - su_dlxtp_1
-     - 330 / 26.2
-     - 327 / 26.8
-     - 346 / 29.2
+     - 330 / 32.0
+     - 327 / 36.6
+     - 346 / 41.0
+   * - su_nand2_1
+     - 101 / 7.5
+     - 101 / 7.9
+     - 165 / 11.8
+   * - su_nor2_1
+     - 115 / 6.7
+     - 101 / 6.0
+     - 165 / 9.1
+   * - su_clkbuf_4
+     - 51 / 7.2
+     - 51 / 7.8
+     - 51 / 8.0
+   * - su_inv_2
+     - 83 / 5.2
+     - 51 / 4.8
+     - 83 / 5.8
    * - su_inv_1
-     - 65 / 1.5
-     - 51 / 1.3
-     - 83 / 1.8
+     - 65 / 3.1
+     - 51 / 2.3
+     - 83 / 3.1
+   * - su_conb_1
+     - 1 / 0.2
+     - 1 / 0.2
+     - 1 / 0.2
 
-Earlier settings took longer for the four central cells: 274 s, on a busier
-machine, with reltol 1e-4 in the constraint runs, and 207 s with reltol 1e-3
-and the whole model section. The Liberty of the 207 s run and of the 166 s
-run was the same to the byte. The constraint bisections are about two thirds
-of each job.
+In a run of su_dlrtp_1 at tt timed step by step, with the earlier step, the
+delay and energy tables took 56 s, the constraint bisections 15 s and the
+capacitances, leakage and pulse widths 5 s. The combinational cells have no
+constraints.
 
 
 7 Checks and misses
@@ -532,3 +693,13 @@ halved-setup fault is caught through the GATE fall table, where half the
 setup lets a whole GCLK pulse through. At half the GATE rise setup, GCLK is
 whole but about 80 ps late at tt, so that case shows neither a lost pulse
 nor a runt.
+
+su_conb_1 has no input, so sign-off's logic and arcs checks do not simulate
+it. Its levels are judged by the bench ``benches/su_conb_1_levels.sp`` at
+every corner instead, and its Liberty holds only the leakage of its one state
+and the pin functions. ``tests/test_char_figures.py`` runs each speed bench
+again outside sign-off and compares every printed delay with the tt table at
+0.1 ns and 10 fF within 2 %. su_inv_2 misses there, and the case is kept as
+a listed miss: the table reads 43.4 ps for Y falling where the bench gives
+44.4 ps, because 10 fF lies between load points at 4.5 and 13.7 fF and the
+delay bends between them by less than the bend rule catches.

@@ -15,14 +15,12 @@ work and simulated nothing. Its three cases concern parts that are not built
 yet, so each rule is written into that part's row of ``signoff/pending`` and
 stands there until the part and its test exist.
 
-At the time of writing the device primitives, the row template, the cells
-su_inv_1, su_dlxtp_1, su_dlxtn_1, su_dlrtp_1, su_dlclkp_1 and su_dlclkp_2 on
-c4m-flexcell, su_sdlclkp_1 from the project's strip builder, a routed block
-of these cells, and their
-characterisation with Liberty at three corners and Verilog models are built.
-The other cells, the die, the rings, some faults, the second extractor and
-the studies are not, and each of them stands in ``signoff/pending`` until it
-is.
+At the time of writing the device primitives, the row template, the thirteen
+cells of the library (every one on c4m-flexcell but su_sdlclkp_1, which is
+drawn by the project's strip builder), a routed block of these cells, and
+their characterisation with Liberty at three corners and Verilog models are
+built. The die, the rings, some faults, the second extractor and the studies
+are not, and each of them stands in ``signoff/pending`` until it is.
 A row whose test belongs to one of these parts names the part that will carry
 it.
 
@@ -51,7 +49,8 @@ Findings) are listed below with the fix taken into revision 2.
      - The die infrastructure is built from su130 cells, with hs tap and fill
        only. su_nand2_1, su_nor2_1 and su_mux2_1 are added, and a flip-flop is
        an su_dlxtn_1 and su_dlxtp_1 pair.
-     - Sign-off's routed check on the die. The die is not built yet and is
+     - Sign-off's routed check on the die. The three cells are built, signed
+       off and used by the routed block, but the die is not built yet and is
        listed in ``signoff/pending``.
    * - DR-02
      - One ngspice process per table paid about 6 s of model load about 69
@@ -62,8 +61,8 @@ Findings) are listed below with the fix taken into revision 2.
        3 by 3 with warm-started bisection, and grids and time step are sized
        from a measured 2-core run.
      - The timed 2-core run in "su130 characterisation" (section 6, Timed
-       run): the four cells at three corners in 160 s on 2 cores, one ngspice
-       process for each cell and corner.
+       run): the thirteen cells at three corners in 498 s on 2 cores, one
+       ngspice process for each cell and corner.
    * - DR-03
      - The halved-setup fault halved one Liberty entry. Sign-off simulates one
        grid point of each constraint table and accepts a setup within 3% of

@@ -10,7 +10,7 @@ import pytest
 
 from su130 import flexcell
 from su130.cells.buffer import ClockBuffer, su_clkbuf_4
-from su130.flexcell import RAIL_NETS, FlexcellError, hs_factory, read_schematic
+from su130.flexcell import FlexcellError, drawn_devices, hs_factory, read_schematic
 
 NAME  = "su_clkbuf_4"
 SITE  = 480
@@ -43,21 +43,6 @@ def sites(path):
     return round(cell.width / cell.canvas._cell_horplacement_grid)
 
 
-def drawn_devices(cell):
-    nets = {}
-    for net in cell.circuit.nets:
-        for port in net.childports:
-            nets[(port.inst.name, port.name)] = RAIL_NETS.get(net.name, net.name)
-    devices = {}
-    for instance in cell.circuit.instances:
-        kind = "nfet" if instance.prim is cell.canvas.nmos else "pfet"
-        ends = sorted((nets[(instance.name, "sourcedrain1")],
-                       nets[(instance.name, "sourcedrain2")]))
-        devices[instance.name] = (kind, nets[(instance.name, "gate")], ends,
-                                  round(instance.params["w"] * 1000))
-    return devices
-
-
 @pytest.fixture(scope="module")
 def recorded():
     return RecordedClockBuffer(name=NAME, fab=hs_factory())
@@ -78,7 +63,7 @@ def test_width_in_sites(finished):
 
 def test_devices_follow_schematic(recorded):
     expected = {name: (device.kind, device.gate, sorted((device.drain, device.source)),
-                       round(device.w * 1000))
+                       device.w)
                 for name, device in schematic().devices.items()}
     assert drawn_devices(recorded) == expected
 

@@ -9,7 +9,7 @@ import pytest
 
 from su130 import flexcell
 from su130.cells.gates import Nand2, Nor2, su_nand2_1, su_nor2_1
-from su130.flexcell import FlexcellError, hs_factory, read_schematic
+from su130.flexcell import FlexcellError, drawn_devices, hs_factory, read_schematic
 from su130.layout import LI_SPACE
 
 CASES = Path(__file__).parent / "cases" / "gates"
@@ -25,22 +25,6 @@ def same(value, expected):
 
 def schematic(name):
     return read_schematic(flexcell.SCHEMATICS / f"{name}.spice", name)
-
-
-def terminals(cell):
-    """Gate and source/drain nets of every placed transistor, by name."""
-    nets = {}
-    for net in cell.circuit.nets:
-        for port in net.childports:
-            nets[(port.inst.name, port.name)] = flexcell.RAIL_NETS.get(net.name, net.name)
-    drawn = {}
-    for instance in cell.circuit.instances:
-        kind = "nfet" if instance.prim is cell.canvas.nmos else "pfet"
-        sides = sorted((nets[(instance.name, "sourcedrain1")],
-                        nets[(instance.name, "sourcedrain2")]))
-        drawn[instance.name] = (kind, nets[(instance.name, "gate")], sides,
-                                round(instance.params["w"], 3))
-    return drawn
 
 
 @pytest.fixture(scope="module", params=sorted(CLASSES))
@@ -70,7 +54,7 @@ def test_devices_follow_schematic(cells, name):
     expected = {device_name: (device.kind, device.gate, sorted((device.drain, device.source)),
                               device.w)
                 for device_name, device in schematic(name).devices.items()}
-    assert terminals(cells[name]) == expected
+    assert drawn_devices(cells[name]) == expected
 
 
 def test_finished_devices_follow_schematic(finished, name):
@@ -87,7 +71,7 @@ def test_finished_devices_follow_schematic(finished, name):
     ("su_nor2_1",  "pfet", "B", "A"),
 ])
 def test_series_input_next_to_output(cells, name, kind, near, far):
-    stack = {gate: sides for device_kind, gate, sides, _ in terminals(cells[name]).values()
+    stack = {gate: sides for device_kind, gate, sides, _ in drawn_devices(cells[name]).values()
              if device_kind == kind}
     assert "Y" in stack[near]
     assert "Y" not in stack[far]

@@ -9,7 +9,7 @@ import pytest
 
 from su130 import flexcell
 from su130.cells.mux import Mux, su_mux2_1
-from su130.flexcell import RAIL_NETS, FlexcellError, hs_factory, read_schematic
+from su130.flexcell import FlexcellError, drawn_devices, hs_factory, read_schematic
 
 CASES     = Path(__file__).parent / "cases" / "mux"
 NAME      = "su_mux2_1"
@@ -85,21 +85,9 @@ def test_pins_on_li(finished):
 # ----------------------------------------------------------------------------
 
 def test_device_names_and_terminals(recorded, schematic):
-    terminals = {}
-    for net in recorded.circuit.nets:
-        for port in net.childports:
-            terminals[(port.inst.name, port.name)] = RAIL_NETS.get(net.name, net.name)
-
-    drawn = {}
-    for instance in recorded.circuit.instances:
-        kind = "nfet" if instance.prim is recorded.canvas.nmos else "pfet"
-        ends = sorted(terminals[(instance.name, end)] for end in ("sourcedrain1", "sourcedrain2"))
-        drawn[instance.name] = (kind, terminals[(instance.name, "gate")], ends,
-                                round(instance.params["w"], 3))
-
     expected = {name: (device.kind, device.gate, sorted((device.drain, device.source)), device.w)
                 for name, device in schematic.devices.items()}
-    assert drawn == expected
+    assert drawn_devices(recorded) == expected
 
 
 def test_data_transistors_next_to_rails(schematic):

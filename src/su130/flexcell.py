@@ -427,6 +427,22 @@ class HsCell(acc.ActiveColumnsCell):
                               m1rows=m1rows, m1columns=m1columns)
 
 
+def drawn_devices(cell):
+    """Kind, gate, sorted source and drain nets and width (um) of every
+    transistor that the columns placed, by name."""
+    nets = {}
+    for net in cell.circuit.nets:
+        for port in net.childports:
+            nets[(port.inst.name, port.name)] = RAIL_NETS.get(net.name, net.name)
+    devices = {}
+    for instance in cell.circuit.instances:
+        kind = "nfet" if instance.prim is cell.canvas.nmos else "pfet"
+        ends = sorted(nets[(instance.name, end)] for end in ("sourcedrain1", "sourcedrain2"))
+        devices[instance.name] = (kind, nets[(instance.name, "gate")], ends,
+                                  round(instance.params["w"], 3))
+    return devices
+
+
 # ----------------------------------------------------------------------------
 # schematic
 # ----------------------------------------------------------------------------

@@ -15,7 +15,6 @@ SETTLE_BASE  = 0.6e-9
 SETTLE_PER_F = 40e-9 / 1e-12
 SETTLED      = 0.02
 LEAK_SHARE   = 0.2
-STEP_MIN     = 1e-12
 STEP_MAX     = 10e-12
 
 
@@ -34,12 +33,6 @@ class Event:
 def settle(load):
     """Time after an output edge for it to settle at this load."""
     return SETTLE_BASE + SETTLE_PER_F * load
-
-
-def time_step(events):
-    """Largest ngspice step: a tenth of the fastest ramp, within limits."""
-    fastest = min(ramp(event.slew) for event in events)
-    return min(max(fastest / 10, STEP_MIN), STEP_MAX)
 
 
 def schedule(initial, events, load, gap_after=None):
@@ -108,7 +101,7 @@ class Bench:
                    *(f"i:{pin}" for pin in self.cell.inputs)]
         self.runs += 1
         try:
-            result = self.session.tran(waves, loads, time_step(placed), stop, vectors)
+            result = self.session.tran(waves, loads, STEP_MAX, stop, vectors)
         except SimulationError as error:
             edges = ", ".join(f"{event.pin}={event.level} at {event.t50:.4g} s ({event.slew:.3g} s)"
                               for event in placed)

@@ -11,7 +11,7 @@ import numpy as np
 
 from su130.char import measure, search, tables
 from su130.char.bench import (SETUP_GAP, SETUP_SLEW, START, STEP_MAX, Bench, Event, schedule,
-                              settle, sources, time_step)
+                              settle, sources)
 from su130.char.cells import evaluate
 from su130.char.measure import MeasureError, ramp
 from su130.char.spice import SimulationError, read_devices

@@ -117,8 +117,17 @@ The figures of `signoff run signoff/su130.toml` are listed below, rise and fall 
 | su_dlclkp_1 | CLK to GCLK | 127.3 / 131.4 | 119 / 136 | fall only |
 | su_dlclkp_2 | CLK to GCLK | 114.8 / 122.4 | 111 / 133 | fall only |
 | su_sdlclkp_1 | CLK to GCLK | 146.4 / 125.7 | 124 / 144 | fall only |
+| su_inv_2 | A to Y | 70.9 / 44.4 | 69 / 44 | neither |
+| su_clkbuf_4 | A to X | 119.7 / 128.2 | 124 / 130 | both |
+| su_nand2_1 | A to Y | 99.0 / 80.1 | 95 / 82 | fall only |
+| su_nand2_1 | B to Y | 107.7 / 80.2 | 100 / 82 | fall only |
+| su_nor2_1 | A to Y | 167.1 / 68.8 | 151 / 71 | fall only |
+| su_nor2_1 | B to Y | 155.9 / 64.4 | 142 / 66 | fall only |
+| su_mux2_1 | A0 to X | 156.9 / 192.6 | 141 / 180 | neither |
+| su_mux2_1 | A1 to X | 156.3 / 194.5 | 146 / 176 | neither |
+| su_mux2_1 | S to X, slower of S rising and falling | 199.5 / 209.3 | 198 / 224 | fall only |
 
-The unmet goals stand in `signoff/pending` with their figures, and so does the width of su_dlrtp_1 (15 sites against 14). In the latch and su_dlclkp_1 the pass gate and the data inverter's nmos sit under flexcell's low poly row and the pass gate's pmos beside its high row, so they stay at 0.42 um and 0.75 um. Both NAND nmos of su_dlclkp_2 sit under middle-row poly, which holds them at 0.97 um. Its mb nmos would reach the well-edge limit of 1.085 um only with its pad on the high row, and both of its neighbouring columns carry pmos diffusion that is too tall for a high-row pad. The canvas checks each device against the rows of its own column only, so a data inverter nmos of 0.46 um is generated and then fails licon.14 against the pass gate's low pad in the next column; sign-off's DRC finds it. Setup and hold against the hs Liberty are given in "su130 characterisation", and the ones more than 10% worse also stand in `signoff/pending`.
+The unmet goals stand in `signoff/pending` with their figures, and so does the width of su_dlrtp_1 (15 sites against 14). Every rise that misses in su_inv_2, su_nand2_1 and su_nor2_1 has its pmos at 1.255 um, the most that the n-well edge leaves in the hs row, and the 3-site width leaves no room for more fingers. In su_mux2_1 the select devices of each tristate sit under the low and high poly rows at 0.42 and 0.75 um. su_clkbuf_4 meets both goals with output fingers of 0.74 and 0.8 um, because its input pmos, already at 1.255 um, sets how fast the output gates rise. Its rise and fall transitions are therefore unequal at large loads, 262 and 105 ps at 100 fF in the tt Liberty ("su130 characterisation", section 5). In the latch and su_dlclkp_1 the pass gate and the data inverter's nmos sit under flexcell's low poly row and the pass gate's pmos beside its high row, so they stay at 0.42 um and 0.75 um. Both NAND nmos of su_dlclkp_2 sit under middle-row poly, which holds them at 0.97 um. Its mb nmos would reach the well-edge limit of 1.085 um only with its pad on the high row, and both of its neighbouring columns carry pmos diffusion that is too tall for a high-row pad. The canvas checks each device against the rows of its own column only, so a data inverter nmos of 0.46 um is generated and then fails licon.14 against the pass gate's low pad in the next column; sign-off's DRC finds it. Setup and hold against the hs Liberty are given in "su130 characterisation", and the ones more than 10% worse also stand in `signoff/pending`.
 
 ## 3 Characterisation
 
