@@ -15,6 +15,7 @@ The project needs the tools below on the machine. None of them is installed by t
 | `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, goals, faults) |
 | Magic, Netgen, KLayout, ngspice | run by `signoff` |
 | OpenROAD (`openroad`) | places and routes the block in hs rows |
+| Icarus Verilog (`iverilog`), Yosys (`yosys`) | run by the tests of the Verilog models |
 | sky130A under `$PDK_ROOT` | device models, DRC decks, the layer table |
 | OpenROAD-flow-scripts under `$FLOW_HOME` | the sky130hs platform (technology LEF, merged LEF, GDS, track, tap and PDN scripts, layer map) |
 | Python 3.11 | the generators, in a virtual environment made by `make` |
