@@ -2,10 +2,11 @@
 # test_layout.py  Strip builder, side clearances and finished cells
 # ----------------------------------------------------------------------------
 
+import klayout.db as kdb
 import pytest
 
 from su130.cells import su_dlclkp_1, su_dlxtp_1, su_inv_1, su_sdlclkp_1
-from su130.finish import check_edges
+from su130.finish import check_edges, finish
 from su130.layout import CellBuilder, Contact, Gate, Strip, box
 
 WIDTH = 960
@@ -125,3 +126,39 @@ def test_finished_cell(cells, name, width, devices):
     assert builder.width == width
     assert len(builder.devices) == devices
     assert min(device.w for device in builder.devices) >= 420
+
+
+# ----------------------------------------------------------------------------
+# met1 wiring of a pin
+# ----------------------------------------------------------------------------
+
+def wired_builder(*boxes, pin=True):
+    builder = CellBuilder("su_wired_case")
+    if pin:
+        builder.pin("S", 175, 700, 345, 2600)
+    builder.met1_pins["S"] = kdb.Region()
+    for shape in boxes:
+        builder.met1_pins["S"].insert(shape)
+    return builder
+
+
+def test_met1_wiring_is_pin_with_label_inside():
+    # an L whose bounding box centre lies off the metal
+    shape = wired_builder(box(115, 1365, 1835, 1595), box(1605, 1365, 1835, 2600))
+    finish(shape, sites=4)
+    labels = [text.text for text in shape.cell.shapes(shape.index["met1_label"]).each()
+              if text.text.string == "S"]
+    assert len(labels) == 1
+    pins = kdb.Region(shape.cell.shapes(shape.index["met1_pin"]))
+    assert pins.interacting(kdb.Region(kdb.Box(labels[0].x - 1, labels[0].y - 1,
+                                               labels[0].x + 1, labels[0].y + 1))).count() == 1
+
+
+def test_met1_wiring_in_two_pieces_raises():
+    with pytest.raises(ValueError, match="met1 of S is in 2 pieces"):
+        finish(wired_builder(box(115, 1365, 700, 1595), box(1000, 1365, 1835, 1595)), sites=4)
+
+
+def test_met1_wiring_without_li_pin_raises():
+    with pytest.raises(ValueError, match="met1 of S, which has no li pin"):
+        finish(wired_builder(box(115, 1365, 700, 1595), pin=False), sites=4)

@@ -77,9 +77,14 @@ def finish(builder, sites):
     for name, region in builder.met1_pins.items():
         if name not in builder.pins:
             raise ValueError(f"{builder.name}: met1 of {name}, which has no li pin")
+        pieces = list(region.merged().each())
+        if len(pieces) != 1:
+            raise ValueError(f"{builder.name}: met1 of {name} is in {len(pieces)} pieces, "
+                             f"and one label marks one")
         cell.shapes(builder.index["met1_pin"]).insert(region)
-        first = next(region.merged().each()).bbox().center()
-        builder.shape("met1_label", kdb.Text(name, kdb.Trans(first.x, first.y)))
+        part = pieces[0].decompose_trapezoids(kdb.Polygon.TD_htrapezoids)[0]
+        inside = part.bbox().center()
+        builder.shape("met1_label", kdb.Text(name, kdb.Trans(inside.x, inside.y)))
 
     # merge each drawn layer
     for name in ("diff", "poly", "li", "met1", "npc"):
