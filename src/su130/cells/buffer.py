@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from su130.cells.clock_gate_flexcell import ClockGate, JoggedConstraints, LiPin, Route
+from su130.cells.latch import Latch
 from su130.flexcell import HsCell, generate
 
 
@@ -24,6 +25,9 @@ class ClockBuffer(HsCell):
 
     fingers = ("XMN2", "XMP2"), ("XMN3", "XMP3"), ("XMN4", "XMP4"), ("XMN5", "XMP5")
 
+    # rail pads, gates and tracks of the latch and clock gate
+    rails = ClockGate.rails
+    gate = Latch.gate
     tracks = ClockGate.tracks
 
     def build_generator(self):
@@ -75,21 +79,10 @@ class ClockBuffer(HsCell):
     # columns
     # ------------------------------------------------------------------------
 
-    def rails(self, name, pad=None):
-        pads = () if pad is None else (pad,)
-        return self.activecolumn(name=name, connect=False, elements=(
-            self.vss_sd(name=f"{name}_n"), *pads, self.vdd_sd(name=f"{name}_p")))
-
     def contacts(self, net, name):
         nsd = self.signal_nsd(name=f"{name}_n", net=self.net(net), with_contact=True)
         psd = self.signal_psd(name=f"{name}_p", net=self.net(net), with_contact=True)
         return nsd, psd, self.activecolumn(name=name, connect=False, elements=(nsd, psd))
-
-    def gate(self, name, nmos, pmos, left=(), pads=()):
-        nfet, pfet = self.transistor(nmos), self.transistor(pmos)
-        knot = self.polyknot(name=f"{name}_knot", net=nfet.net)
-        return knot, self.activecolumn(name=name, connect=True, left=left,
-                                       elements=(nfet, knot, pfet, *pads))
 
 
 def su_clkbuf_4():
