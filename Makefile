@@ -28,8 +28,10 @@ VERILOG     := $(CELLS:%=build/verilog/%.v)
 
 BLOCK       := build/block/su_block
 
+KIT_EXTRACTED := build/extracted/hd/.done
+
 .PHONY: all gds lef extract char liberty verilog views primitives block check signoff test \
-        pending clean
+        pending clean kit-comparison kit-check
 
 all: gds lef block primitives char verilog
 
@@ -88,6 +90,26 @@ liberty:
 	$(RUN) -m su130.char build/lib $(CELLS) --liberty-only
 	$(RUN) -m su130.char.verilog $(TYPICAL) build/verilog
 
+# ----------------------------------------------------------------------------
+# kit comparison
+# ----------------------------------------------------------------------------
+
+$(KIT_EXTRACTED): signoff/kit_hd.toml
+	$(SIGNOFF) extract signoff/kit_hd.toml --out build/signoff/kit_hd --to build/extracted/hd
+	touch $@
+
+KIT_INPUTS  := $(EXTRACTED) $(KIT_EXTRACTED) $(LEF) $(wildcard src/su130/studies/*.py) $(INSTALLED)
+KIT_PAGE    := build/kit_comparison/kit_comparison.rst
+
+# Writes the committed page, after a change to a cell or a bench.
+kit-comparison: $(KIT_INPUTS)
+	$(RUN) -m su130.studies.kit_comparison doc/kit_comparison.rst $(CELLS) --lef build/lef
+
+# Writes the page again under build/ and holds the committed one to it.
+kit-check: $(KIT_INPUTS)
+	$(RUN) -m su130.studies.kit_comparison $(KIT_PAGE) $(CELLS) --lef build/lef
+	$(RUN) -m su130.studies.kit_page doc/kit_comparison.rst $(KIT_PAGE)
+
 primitives: build/primitives/prim_inverter.gds
 
 build/primitives/prim_inverter.gds: src/su130/primitives.py $(INSTALLED)
@@ -124,7 +146,7 @@ $(BLOCK).gds: $(BLOCK).def $(GDS) src/su130/stream.py
 # checks
 # ----------------------------------------------------------------------------
 
-check: all test signoff pending
+check: all kit-check test signoff pending
 
 signoff: all
 	$(SIGNOFF) run signoff/primitives.toml

@@ -19,8 +19,9 @@ At the time of writing the device primitives, the row template, the thirteen
 cells of the library (every one on c4m-flexcell but su_sdlclkp_1, which is
 drawn by the project's strip builder), a routed block of these cells, and
 their characterisation with Liberty at three corners and Verilog models are
-built. The die, the rings, some faults, the second extractor and the studies
-are not, and each of them stands in ``signoff/pending`` until it is.
+built, and so is the comparison of every cell with the kit's hs and hd cells.
+The die, the rings, some faults, the second extractor and the ring study are
+not, and each of them stands in ``signoff/pending`` until it is.
 A row whose test belongs to one of these parts names the part that will carry
 it.
 
@@ -182,8 +183,9 @@ Findings) are listed below with the fix taken into revision 2.
      - hs figures are read from the platform's tt Liberty at the same slew and
        load, hd cells are measured by the same extracted bench, and the
        comparison page marks which is which.
-     - One hand check of an hs table lookup in the comparison test. The
-       studies are not built yet and are listed in ``signoff/pending``.
+     - Hand checks of an hs and an hd table lookup at an off-grid point in
+       ``tests/test_kit_comparison.py``. The page is "su130 beside the
+       kit's cells".
 
 
 2 Cases of the second review
@@ -275,8 +277,8 @@ found within budget) and found no fault in them.
      - covered by
    * - kit widths in the cell table
      - equal to the platform LEF
-     - The kit comparison, which reports area beside the kit cell. The studies
-       are not built yet and are listed in ``signoff/pending``.
+     - "su130 beside the kit's cells" (section 2), which reads each width
+       from the platform LEF.
    * - width of su_inv_1
      - closes in 0.95 um of its 0.96 um (2 sites)
      - Sign-off's drc and abutment checks of su_inv_1.

@@ -128,14 +128,31 @@ def read_wrdata(path, names):
 # ----------------------------------------------------------------------------
 
 # files of a model section that the extracted cells use
-FET_FILES = ("continuous/parameters_", "continuous/models_global.", "continuous/models_fet.")
+FET_FILES  = ("continuous/parameters_", "continuous/models_global.", "continuous/models_fet.")
+FET_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
 
 
-def model_lines(process, models=MODELS):
+def netlist_models(netlist):
+    """Device models of an extracted netlist's subcircuit instances."""
+    models = set()
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx":
+            continue
+        names = [word for word in words[1:] if "=" not in word]
+        if len(names) < 2:
+            raise SimulationError(f"{netlist}: instance without a model: {line}")
+        models.add(names[-1])
+    return models
+
+
+def model_lines(process, models=MODELS, whole=False):
     """The parameters and includes of the combined models' section for a
     process, less the bipolar, diode, resistor, capacitor and legacy files.
     The extracted cells hold only 1.8 V fets and plain capacitors, and the
-    full section takes about 6 s to load where these take well under 1 s."""
+    full section takes about 6 s to load where these take well under 1 s.
+    A netlist with other devices (the kit's special fets or poly resistors)
+    takes the `whole` section."""
     models = Path(models)
     if not models.is_file():
         raise SimulationError(f"{models}: no combined model library")
@@ -164,10 +181,12 @@ def model_lines(process, models=MODELS):
         raise SimulationError(f"{models}: no section {process}")
     if not any("models_fet." in line for line in lines):
         raise SimulationError(f"{models}: section {process} includes no fet models")
+    if whole:
+        return [f".lib {models} {process}"]
     return lines
 
 
-def write_deck(path, cell, netlist, corner, inputs, outputs, options="trtol=0.15"):
+def write_deck(path, cell, netlist, corner, inputs, outputs, options="trtol=0.15", whole=False):
     """Deck with the cell, one PWL source for each input and a load on each output."""
     ports = read_ports(netlist, cell)
     connections = []
@@ -186,7 +205,7 @@ def write_deck(path, cell, netlist, corner, inputs, outputs, options="trtol=0.15
 
     lines = [
         f"* {cell} at {corner.name}",
-        *model_lines(corner.process),
+        *model_lines(corner.process, whole=whole),
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temp:g}",
         f".option {options} noinit",
