@@ -254,13 +254,16 @@ def corner_section(number_, corner, cells, data, footprints, sides, reference):
         if reference == "hs":
             ratio.append(area_delay(footprints[name]["hd"]["area"], data["hd"][name],
                                     reference_area, data[base][name]))
+            ratio.append(area_delay(footprints[name]["su130"]["area"], data["su130"][name],
+                                    footprints[name]["hd"]["area"], data["hd"][name]))
         first = data["su130"][name]["arcs"]
         rows.append([name, arc_name(first[0]) if first else "none",
                      *(number(value, 1, 2) for value in ratio)])
-    heading = ["su130 over hs", "hd bench over hs"] if reference == "hs" else ["su130 over hd"]
+    heading = (["su130 over hs", "hd bench over hs", "su130 over hd bench"] if reference == "hs"
+               else ["su130 over hd bench"])
     parts += [title(f"{number_}.7 Area-delay product", "-"),
               f"The area-delay product of each cell over that of the {reference} cell is listed "
-              f"below.",
+              f"below{', and of su130 over the hd bench' if reference == 'hs' else ''}.",
               table(["cell", "first arc", *heading], rows)]
     return section(parts)
 
