@@ -107,7 +107,8 @@ kit-comparison: $(KIT_INPUTS)
 
 # Writes the page again under build/ and holds the committed one to it.
 kit-check: $(KIT_INPUTS)
-	$(RUN) -m su130.studies.kit_comparison $(KIT_PAGE) $(CELLS) --lef build/lef
+	$(RUN) -m su130.studies.kit_comparison $(KIT_PAGE) $(CELLS) --lef build/lef \
+	    --command 'make kit-check'
 	$(RUN) -m su130.studies.kit_page doc/kit_comparison.rst $(KIT_PAGE)
 
 primitives: build/primitives/prim_inverter.gds

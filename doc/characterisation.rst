@@ -76,7 +76,7 @@ listed below.
    * - output settling time after an edge
      - 0.6 ns plus 40 ns for each pF of load, checked to 2 % of the rail
    * - leakage
-     - each input state held 10 us, mean current over the last 1 us
+     - each input state held 10 us, mean current over the last 1 us, gmin 1 fS
    * - pin capacitance
      - charge from the input source over each edge at 0.1 ns and 5 fF
    * - input energy
@@ -94,6 +94,11 @@ and su_mux2_1 at ff, by more than 0.25 ps, and no transition by more than
 With trapezoidal integration the supply current rang after the sharpest
 edges, which upset the leakage taken off each energy window, so every run is
 integrated with gear.
+ngspice's default gmin of 1 pS across each junction passed a few pA at the
+supply, about 1 % of su_inv_1's leakage at tt and most of an hd cell's in
+the kit comparison, so the leakage run takes 1 fS, which left the su_inv_1
+figures within 2 % of an operating point with the same gmin. Every other
+run keeps 1 pS.
 
 
 3 Grids
@@ -676,7 +681,8 @@ point, the capacitances, energies and leakage states, and each setup, hold
 and delay. The tests in ``tests/test_char.py`` cover the bisection limits,
 the worst picks, the bend rule and bad inputs, and
 ``tests/test_char_figures.py`` compares one Verilog delay with the Liberty
-table, one off-grid point of su_inv_1 with a second ngspice deck, and the
+table, one off-grid point of su_inv_1 with a second ngspice deck, the
+leakage of both su_inv_1 states with an operating point, and the
 switching energy of su_inv_1 with a hand C V^2 from its extracted netlist.
 Sign-off does not simulate the least pulse width, so a second deck there
 checks that su_dlxtp_1 loads both values with a GATE pulse of the Liberty

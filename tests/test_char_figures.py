@@ -106,6 +106,42 @@ def test_off_grid_point_against_second_run(library, tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# leakage against an operating point
+# ----------------------------------------------------------------------------
+
+LEAK_RUN = """* su_inv_1 leakage, operating point
+.lib {models} tt
+.include {netlist}
+.temp 25
+.option gmin=1e-15
+vdd vdd 0 1.8
+va a 0 {level}
+x1 a 0 0 vdd vdd y su_inv_1
+.control
+op
+print i(vdd)
+.endc
+.end
+"""
+
+
+def test_leakage_against_operating_point(library, tmp_path):
+    states = {group.attribute("when"): group.number("value")
+              for group in library.cell("su_inv_1").children("leakage_power")}
+    for when, level in (("!A", 0), ("A", 1.8)):
+        (tmp_path / "leak.sp").write_text(LEAK_RUN.format(
+            models=MODELS, netlist=netlist("su_inv_1").resolve(), level=level))
+        result = subprocess.run(["ngspice", "-b", "leak.sp"], cwd=tmp_path, capture_output=True,
+                                text=True)
+        assert result.returncode == 0, result.stdout[-2000:]
+        match = re.search(r"^i\(vdd\)\s*=\s*([-\d.e+]+)", result.stdout, re.M)
+        assert match, "ngspice printed no supply current"
+        watts = -float(match.group(1)) * VDD
+        assert states[when] * 1e-9 == pytest.approx(watts, rel=0.02), when
+    assert states["A"] > 10 * states["!A"], "case cannot tell the two states apart"
+
+
+# ----------------------------------------------------------------------------
 # switching energy against a hand C V^2
 # ----------------------------------------------------------------------------
 

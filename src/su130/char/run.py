@@ -41,6 +41,11 @@ LEAK_HOLD     = 10e-6
 LEAK_AVERAGE  = 1e-6
 LEAK_STEP     = 0.1e-6
 
+# ngspice's gmin of 1 pS across each junction passes a few pA at the
+# supply, which is all of an hvt cell's leakage, so the leakage run takes
+# a thousandth of it.
+LEAK_GMIN     = 1e-15
+
 
 class CharError(Exception):
     pass
@@ -207,7 +212,7 @@ def leakage(bench):
     loads = {output: PIN_LOAD for output in cell.outputs}
     waves = bench.session.tran(sources_for(bench, initial, placed, moment), loads,
                                STEP_MAX, moment, [*cell.inputs, *cell.outputs, "i:vdd"],
-                               method="gear", largest=LEAK_STEP)
+                               method="gear", largest=LEAK_STEP, gmin=LEAK_GMIN)
     bench.runs += 1
 
     result = []

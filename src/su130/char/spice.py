@@ -16,6 +16,7 @@ MODELS   = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 LIMITS   = Path("signoff/su130.limits.toml")
 
 RELTOL       = 1e-4
+GMIN         = 1e-12
 GROUND_PORTS = ("VGND", "VNB")
 POWER_PORTS  = ("VPWR", "VPB")
 
@@ -264,10 +265,10 @@ class Session:
         return output
 
     def tran(self, sources, loads, step, stop, vectors, method="gear", largest=None,
-             reltol=RELTOL):
+             reltol=RELTOL, gmin=GMIN):
         """Sets PWL sources (pin: [(t, v), ...]) and loads (pin: farad), runs
         a transient and returns the named vectors."""
-        lines = [f"option method={method}", f"option reltol={reltol:g}"]
+        lines = [f"option method={method}", f"option reltol={reltol:g}", f"option gmin={gmin:g}"]
         for pin, points in sources.items():
             values = " ".join(f"{time:.9e} {level:.6e}" for time, level in points)
             lines.append(f"alter @v{pin.lower()}[pwl] = [ {values} ]")

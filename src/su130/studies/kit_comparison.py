@@ -214,14 +214,11 @@ def main(argv=None):
     parser.add_argument("--tech-lef", default=str(KITS["hs"]["tech_lef"]))
     parser.add_argument("--work", default="build/kit_comparison")
     parser.add_argument("--limits", default="signoff/su130.limits.toml")
-    parser.add_argument("--nearest", action="store_true",
-                        help="print the nearest hd cells and stop")
+    parser.add_argument("--command", default="make kit-comparison",
+                        help="command named on the page as the one that wrote it")
     args = parser.parse_args(argv)
 
     picks = kit_cells(args.cells)
-    if args.nearest:
-        print(" ".join(picks["hd"][name] for name in args.cells))
-        return 0
 
     started = time.perf_counter()
     corners = read_corners(args.limits)
@@ -236,7 +233,7 @@ def main(argv=None):
     for _, side_name, corner, netlist, _ in jobs:
         if not netlist.is_file():
             raise StudyError(f"{netlist}: no extracted netlist of {side_name}, "
-                             f"run make kit-comparison")
+                             f"run make kit-comparison, which extracts it")
 
     # the longest cells first, so that the pool ends together
     jobs.sort(key=lambda item: weight(describe(item[0])), reverse=True)
@@ -274,7 +271,7 @@ def main(argv=None):
             footprints[name][side] = kit.footprint(entry["lef"], entry["tech_lef"], picks[side][name])
 
     seconds = time.perf_counter() - started
-    run = {"command": "make kit-comparison", "commit": commit(args.page),
+    run = {"command": args.command, "commit": commit(args.page),
            "date": time.strftime("%Y-%m-%d", time.gmtime()), "cores": cores,
            "seconds": round(seconds)}
     write_page(args.page, args.cells, picks, footprints, columns, run)
