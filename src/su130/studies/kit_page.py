@@ -4,6 +4,7 @@
 
 import statistics
 import sys
+import textwrap
 from pathlib import Path
 
 PS = 1e-12
@@ -121,8 +122,15 @@ def title(text, mark):
     return f"{text}\n{mark * len(text)}"
 
 
+def wrap(part):
+    """A paragraph filled to 79 columns; titles and tables stay as they are."""
+    if "\n" in part:
+        return part
+    return textwrap.fill(part, 79, break_long_words=False, break_on_hyphens=False)
+
+
 def section(parts):
-    return "\n\n".join(part for part in parts if part)
+    return "\n\n".join(wrap(part) for part in parts if part)
 
 
 # ----------------------------------------------------------------------------
@@ -157,8 +165,8 @@ def method(cells, picks):
         "every edge. A Liberty column therefore gives the output's internal power plus that of "
         "the input edge, less half the load's C V^2 on a rising output and plus it on a "
         "falling one. The input edge is that of the bench's slowest side state. Input capacitance is the mean of the "
-        "rise and fall capacitance at 0.1 ns. Leakage is the mean over every input state, and "
-        "for a Liberty the mean of its `when` states. Setup, hold, recovery and removal are "
+        "rise and fall capacitance at 0.1 ns. Leakage is the mean over every input state, "
+        "simulated with a gmin of 1 fS, and for a Liberty the mean of its `when` states. Setup, hold, recovery and removal are "
         "taken with 0.1 ns on both the constrained pin and its clock, and are searched to 2 % "
         "of their value.",
         "The nearest kit cell has the same function and the drive nearest to the su130 cell's "
@@ -368,7 +376,11 @@ def offset_section(number_, corners, data, cells):
         "characterisation. Delay, transition, capacitance and leakage are given as the ratio "
         "of bench to Liberty, energy and constraints as the difference, over every entry of "
         "the tables above.",
-        table(["corner", "figure", "entries", "median", "least", "greatest"], rows)])
+        table(["corner", "figure", "entries", "median", "least", "greatest"], rows),
+        "Where a ratio at ss or ff stands far from 1, the kit's hd Liberty at that corner "
+        "differs from the same hd netlists run on the kit's combined models. The su130 and hd "
+        "bench columns share those models and benches, so they compare with each other "
+        "without that offset."])
 
 
 def run_section(number_, run, cells, corners):
@@ -402,7 +414,7 @@ def write_page(path, cells, picks, footprints, columns, run):
     parts.append(offset_section(number_ + 1, corners, columns, cells))
     parts.append(run_section(number_ + 2, run, cells, corners))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n\n\n".join(parts) + "\n")
+    Path(path).write_text("\n\n\n".join(wrap(part) for part in parts) + "\n")
 
 
 # ----------------------------------------------------------------------------
