@@ -80,7 +80,8 @@ def test_su130_bench_agrees_with_its_own_liberty(inverters):
         slew = kit.at_point(timing, f"{edge}_transition", point) * 1e-9
         assert measured[edge]["delay"] == pytest.approx(delay, rel=0.02)
         assert measured[edge]["slew"] == pytest.approx(slew, rel=0.02)
-    assert abs(measured["rise"]["delay"] - measured["fall"]["delay"]) > 0.1 * measured["rise"]["delay"]
+    rise, fall = measured["rise"]["delay"], measured["fall"]["delay"]
+    assert abs(rise - fall) > 0.1 * rise, "case cannot tell rise from fall"
     assert ours["capacitance"]["A"] == pytest.approx(kit.capacitance(library, "su_inv_1", "A"),
                                                      rel=0.02)
     assert ours["leakage"] == pytest.approx(kit.leakage(library, "su_inv_1"), rel=0.02)
@@ -310,16 +311,18 @@ def test_page_comparison_limit(tmp_path, rise, differs):
 
 def test_page_comparison_reports_a_changed_label(tmp_path):
     committed = write(tmp_path / "committed.rst", PAGE.format(rise="96.6"))
-    rebuilt = write(tmp_path / "rebuilt.rst", PAGE.format(rise="96.6").replace("A to Y  fall",
-                                                                               "B to Y  fall"))
-    assert kit_page.compare(committed, rebuilt) == ["3.1 Delay: su_inv_1, arc: A to Y against B to Y"]
+    changed = PAGE.format(rise="96.6").replace("A to Y  fall", "B to Y  fall")
+    rebuilt = write(tmp_path / "rebuilt.rst", changed)
+    assert kit_page.compare(committed, rebuilt) == [
+        "3.1 Delay: su_inv_1, arc: A to Y against B to Y"]
 
 
 def test_page_comparison_of_missing_or_garbled_pages_fails(tmp_path):
     committed = write(tmp_path / "committed.rst", PAGE.format(rise="96.6"))
     with pytest.raises(kit_page.PageError, match="no such page"):
         kit_page.compare(committed, tmp_path / "rebuilt.rst")
-    unclosed = write(tmp_path / "unclosed.rst", "\n".join(PAGE.format(rise="96.6").splitlines()[:-1]))
+    cut = "\n".join(PAGE.format(rise="96.6").splitlines()[:-1])
+    unclosed = write(tmp_path / "unclosed.rst", cut)
     with pytest.raises(kit_page.PageError, match="is not closed"):
         kit_page.compare(committed, unclosed)
     empty = write(tmp_path / "empty.rst", "3.1 Delay\n---------\n\nNo table.\n")

@@ -95,7 +95,8 @@ def measure(cell, corner, netlist, folder):
     """Figures of one cell at the comparison point, on the extracted netlist."""
     netlist = Path(netlist)
     if not netlist.is_file():
-        raise StudyError(f"{netlist}: no extracted netlist of {cell.name}, run signoff extract first")
+        raise StudyError(f"{netlist}: no extracted netlist of {cell.name}, "
+                         f"run signoff extract first")
     started = time.perf_counter()
     whole = not netlist_models(netlist) <= set(FET_MODELS)
     bench = Bench(cell, corner, netlist, Path(folder), whole=whole)
@@ -177,7 +178,8 @@ def job(arguments):
 def weight(cell):
     """Rough run count of a cell: each constraint takes about four
     searches, each input a few runs."""
-    return 4 * sum(len(item.kinds) * len(item.edges) for item in cell.constraints) + len(cell.inputs)
+    searches = sum(len(item.kinds) * len(item.edges) for item in cell.constraints)
+    return 4 * searches + len(cell.inputs)
 
 
 def kit_cells(names):
@@ -257,18 +259,22 @@ def main(argv=None):
             library = kit.read_cells(entry["liberty"].format(corner=corner.name), chosen)
             reference = {name: bench[name if side == "hs" else picks["hd"][name]]
                          for name in args.cells}
-            libraries[side] = {name: read_library_figures(library, describe(name), picks[side][name],
-                                                          reference[name], corner.vdd)
-                               for name in args.cells}
-        columns[corner.name] = {"su130": {name: bench[name] for name in args.cells},
-                                "hd": {name: bench[picks["hd"][name]] for name in args.cells},
-                                **{f"{side} Liberty": figures for side, figures in libraries.items()}}
+            libraries[side] = {
+                name: read_library_figures(library, describe(name), picks[side][name],
+                                           reference[name], corner.vdd)
+                for name in args.cells}
+        columns[corner.name] = {
+            "su130": {name: bench[name] for name in args.cells},
+            "hd": {name: bench[picks["hd"][name]] for name in args.cells},
+            **{f"{side} Liberty": figures for side, figures in libraries.items()}}
 
     footprints = {}
     for name in args.cells:
-        footprints[name] = {"su130": kit.footprint(Path(args.lef) / f"{name}.lef", args.tech_lef, name)}
+        lef = Path(args.lef) / f"{name}.lef"
+        footprints[name] = {"su130": kit.footprint(lef, args.tech_lef, name)}
         for side, entry in KITS.items():
-            footprints[name][side] = kit.footprint(entry["lef"], entry["tech_lef"], picks[side][name])
+            footprints[name][side] = kit.footprint(entry["lef"], entry["tech_lef"],
+                                                   picks[side][name])
 
     seconds = time.perf_counter() - started
     run = {"command": args.command, "commit": commit(args.page),

@@ -164,10 +164,11 @@ def method(cells, picks):
         "load's C V^2 on either edge, and its input pins carry internal power of their own on "
         "every edge. A Liberty column therefore gives the output's internal power plus that of "
         "the input edge, less half the load's C V^2 on a rising output and plus it on a "
-        "falling one. The input edge is that of the bench's slowest side state. Input capacitance is the mean of the "
-        "rise and fall capacitance at 0.1 ns. Leakage is the mean over every input state, "
-        "simulated with a gmin of 1 fS, and for a Liberty the mean of its `when` states. Setup, hold, recovery and removal are "
-        "taken with 0.1 ns on both the constrained pin and its clock, and are searched to 2 % "
+        "falling one. The input edge is that of the bench's slowest side state. Input "
+        "capacitance is the mean of the rise and fall capacitance at 0.1 ns. Leakage is the "
+        "mean over every input state, simulated with a gmin of 1 fS, and for a Liberty the mean "
+        "of its ``when`` states. Setup, hold, recovery and removal are taken with 0.1 ns on "
+        "both the constrained pin and its clock, and are searched to 2 % "
         "of their value.",
         "The nearest kit cell has the same function and the drive nearest to the su130 cell's "
         "(the weaker of two at the same distance). The area-delay product is the LEF area "
@@ -186,8 +187,9 @@ def cells_section(cells, picks, footprints):
     return section([
         title("2 Cells and area", "="),
         "The nearest kit cells and the width and area of each, from the LEF macros (su130 from "
-        "lef/, hs from the platform LEF, hd from the kit's hd LEF), are listed below. An hs and "
-        "an su130 site is 0.48 um by 3.33 um, an hd site 0.46 um by 2.72 um.",
+        "its LEF in build/lef, hs from the platform LEF, hd from the kit's hd LEF), are listed "
+        "below. The hs and su130 site is 0.48 um by 3.33 um, and the hd site 0.46 um by "
+        "2.72 um.",
         table(["cell", "hs cell", "hd cell", "sites", "hs sites", "hd sites", "area (um2)",
                "hs area", "hd area"], rows)])
 
