@@ -141,7 +141,7 @@ The Liberty files follow the hs Liberty's units and thresholds (50 % delay, 20 %
 
 `src/su130/studies/kit_comparison.py` sets every su130 cell beside the nearest hs and hd cell (same function, nearest drive) and writes the datasheet page "su130 beside the kit's cells" (`doc/kit_comparison.rst`). At 0.1 ns input slew and 10 fF it gives width and area, delay and output transition of each arc, switching energy per output edge, input capacitance, leakage, setup and hold, and the area-delay product. su130 cells are measured by the characteriser's own benches on `build/extracted`. The hd cells are extracted by `signoff extract signoff/kit_hd.toml` (a configuration used only for this extraction, from the kit's hd GDS and SPICE) and measured by the same benches, with the hd Liberty printed beside each figure. There is no hs transistor netlist on the machine, so hs figures are read from the platform's tt Liberty at the same point. The page covers tt against both kits and ss_100C_1v60 and ff_n40C_1v95 against hd, whose Liberty exists at those corners. It also counts the output edges that meet the library's goals at tt (delay no worse than hs, energy at most 80 % of hs) and lists those that miss, which stand in `signoff/pending`.
 
-The run that wrote the committed page took 220 s on 2 cores (`taskset -c 0,1 make kit-comparison`, as the page's last section records). `make check` runs it again into `build/kit_comparison` and fails when a table entry of the committed page differs from the new one by more than 3 % or two steps of its last digit, so that the page cannot fall behind the cells.
+The run that wrote the committed page took 222 s on 2 cores (`taskset -c 0,1 make kit-comparison`, as the page's last section records). `make check` runs it again into `build/kit_comparison` and fails when a table entry of the committed page differs from the new one by more than 3 % or two steps of its last digit, so that the page cannot fall behind the cells.
 
 ## 4 Row template
 
