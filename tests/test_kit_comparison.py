@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from su130.char.cells import cell as describe
-from su130.char.spice import Corner
+from su130.char.spice import Corner, SimulationError, netlist_models, write_deck
 from su130.studies import kit, kit_page
 from su130.studies.kit_comparison import (KITS, LOAD, SLEW, StudyError, input_edge, main,
                                           measure)
@@ -117,6 +117,27 @@ def test_hd_bench_stands_near_the_hd_liberty(inverters):
             figures[edge]["delay"], rel=0.25)
         assert theirs["arcs"][0]["edges"][edge]["energy"] == pytest.approx(
             figures[edge]["energy"], abs=2e-15)
+
+
+@pytest.mark.parametrize("name, whole", [
+    ("su_inv_1", False), (HD_INV, False), ("sky130_fd_sc_hd__dlxtp_1", True),
+    ("sky130_fd_sc_hd__conb_1", True)])
+def test_deck_takes_the_whole_models_only_for_other_devices(tmp_path, name, whole):
+    folder = EXTRACTED / "hd" if name.startswith("sky130") else EXTRACTED
+    cell = describe("su_conb_1" if "conb" in name else
+                    "su_dlxtp_1" if "dlxtp" in name else "su_inv_1")
+    write_deck(tmp_path / "deck.sp", name, folder / f"{name}.spice", TT, cell.inputs,
+               cell.outputs)
+    lines = (tmp_path / "deck.sp").read_text().splitlines()
+    assert any(line.startswith(".lib ") for line in lines) is whole
+    assert any("models_fet." in line for line in lines) is not whole
+
+
+def test_instance_without_a_model_fails(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text(".subckt nokit_inv_1 A Y\nX0 w=1\n.ends nokit_inv_1\n")
+    with pytest.raises(SimulationError, match="instance without a model"):
+        netlist_models(broken)
 
 
 def test_input_edge_follows_the_side_state():

@@ -77,14 +77,13 @@ def sources(inputs, initial, events, vdd, end):
 class Bench:
     """A cell at one corner in one ngspice process."""
 
-    def __init__(self, cell, corner, netlist, folder, whole=False):
+    def __init__(self, cell, corner, netlist, folder):
         self.cell = cell
         self.corner = corner
         self.vdd = corner.vdd
         self.folder = folder
         folder.mkdir(parents=True, exist_ok=True)
-        write_deck(folder / "deck.sp", cell.name, netlist, corner, cell.inputs, cell.outputs,
-                   whole=whole)
+        write_deck(folder / "deck.sp", cell.name, netlist, corner, cell.inputs, cell.outputs)
         self.session = Session(folder)
         self.runs = 0
 

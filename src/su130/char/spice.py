@@ -187,9 +187,10 @@ def model_lines(process, models=MODELS, whole=False):
     return lines
 
 
-def write_deck(path, cell, netlist, corner, inputs, outputs, options="trtol=0.15", whole=False):
+def write_deck(path, cell, netlist, corner, inputs, outputs, options="trtol=0.15"):
     """Deck with the cell, one PWL source for each input and a load on each output."""
     ports = read_ports(netlist, cell)
+    whole = not netlist_models(netlist) <= set(FET_MODELS)
     connections = []
     for port in ports:
         if port in POWER_PORTS:

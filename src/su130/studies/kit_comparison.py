@@ -17,7 +17,7 @@ from su130.char.bench import Bench
 from su130.char.cells import cell as describe
 from su130.char.measure import ramp
 from su130.char.run import (FAR, PIN_LOAD, ConstraintBench, arc_point, events_of, leakage)
-from su130.char.spice import FET_MODELS, SimulationError, netlist_models, read_corners
+from su130.char.spice import SimulationError, read_corners
 from su130.studies import kit
 from su130.studies.kit_page import write_page
 
@@ -98,8 +98,7 @@ def measure(cell, corner, netlist, folder):
         raise StudyError(f"{netlist}: no extracted netlist of {cell.name}, "
                          f"run signoff extract first")
     started = time.perf_counter()
-    whole = not netlist_models(netlist) <= set(FET_MODELS)
-    bench = Bench(cell, corner, netlist, Path(folder), whole=whole)
+    bench = Bench(cell, corner, netlist, Path(folder))
     try:
         groups = {}
         for item in cell.arcs:
