@@ -74,11 +74,24 @@ def capacitance(bench, pin_bench):
     return (found["rise"] + found["fall"]) / 2
 
 
+def checks(cell):
+    """Each constrained pin's kinds and edges: (constraint, kind, data edge)."""
+    for item in cell.constraints:
+        for kind in item.kinds:
+            for data_edge in item.edges:
+                yield item, kind, data_edge
+
+
+def constraint_entry(item, kind, data_edge, value):
+    return {"pin": item.pin, "related": item.related, "clock_edge": item.edge, "kind": kind,
+            "data_edge": data_edge, "value": value}
+
+
 def constraint_value(bench, item, kind, data_edge):
     judge = ConstraintBench(bench, item)
     works = judge.works(kind, 1 if data_edge == "rise" else 0, SLEW, SLEW)
-    value, trials = search.boundary(works, GUESS, STEP, FAR + 2 * ramp(SLEW), RELATIVE)
-    return value, trials
+    value, _ = search.boundary(works, GUESS, STEP, FAR + 2 * ramp(SLEW), RELATIVE)
+    return value
 
 
 def input_edge(item, edge):
@@ -118,15 +131,9 @@ def measure(cell, corner, netlist, folder):
             arcs.append({"pin": pin, "output": output, "edges": edges})
         capacitances = {pin_bench.pin: capacitance(bench, pin_bench) for pin_bench in cell.pins}
         states = leakage(bench)
-        constraints, trials = [], 0
-        for item in cell.constraints:
-            for kind in item.kinds:
-                for data_edge in item.edges:
-                    value, count = constraint_value(bench, item, kind, data_edge)
-                    trials += count
-                    constraints.append({"pin": item.pin, "related": item.related,
-                                        "clock_edge": item.edge, "kind": kind,
-                                        "data_edge": data_edge, "value": value})
+        constraints = [constraint_entry(item, kind, data_edge,
+                                        constraint_value(bench, item, kind, data_edge))
+                       for item, kind, data_edge in checks(cell)]
         return {"cell": cell.name, "corner": corner.name, "source": "bench",
                 "arcs": arcs, "capacitance": capacitances,
                 "leakage": sum(state["power"] for state in states) / len(states),
@@ -147,15 +154,10 @@ def read_library_figures(library, cell, kit_cell, bench, vdd):
         edges = {edge: figure["input_edge"] for edge, figure in measured["edges"].items()}
         arcs.append({"pin": pin, "output": output,
                      "edges": kit.arc(library, kit_cell, pin, output, SLEW, LOAD, vdd, edges)})
-    constraints = []
-    for item in cell.constraints:
-        for kind in item.kinds:
-            for data_edge in item.edges:
-                constraints.append({"pin": item.pin, "related": item.related,
-                                    "clock_edge": item.edge, "kind": kind, "data_edge": data_edge,
-                                    "value": kit.constraint(library, kit_cell, item.pin,
-                                                            item.related, kind, item.edge,
-                                                            data_edge, SLEW)})
+    constraints = [constraint_entry(item, kind, data_edge,
+                                    kit.constraint(library, kit_cell, item.pin, item.related,
+                                                   kind, item.edge, data_edge, SLEW))
+                   for item, kind, data_edge in checks(cell)]
     return {"cell": kit_cell, "source": "liberty", "arcs": arcs,
             "capacitance": {pin: kit.capacitance(library, kit_cell, pin) for pin in cell.inputs},
             "leakage": kit.leakage(library, kit_cell), "constraints": constraints}
@@ -177,8 +179,7 @@ def job(arguments):
 def weight(cell):
     """Rough run count of a cell: each constraint takes about four
     searches, each input a few runs."""
-    searches = sum(len(item.kinds) * len(item.edges) for item in cell.constraints)
-    return 4 * searches + len(cell.inputs)
+    return 4 * len(list(checks(cell))) + len(cell.inputs)
 
 
 def kit_cells(names):
