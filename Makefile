@@ -27,13 +27,14 @@ TYPICAL     := build/lib/su130__tt_025C_1v80.lib
 VERILOG     := $(CELLS:%=build/verilog/%.v)
 
 BLOCK       := build/block/su_block
+RINGS       := build/rings/.done
 
 KIT_EXTRACTED := build/extracted/hd/.done
 
-.PHONY: all gds lef extract char liberty verilog views primitives block check signoff test \
-        pending clean kit-comparison kit-check
+.PHONY: all gds lef extract char liberty verilog views primitives block rings check signoff \
+        test pending clean kit-comparison kit-check
 
-all: gds lef block primitives char verilog
+all: gds lef block rings primitives char verilog
 
 # ----------------------------------------------------------------------------
 # environment
@@ -59,10 +60,11 @@ $(LEF) &: $(GDS) src/su130/lef.py
 	$(RUN) -m su130.lef build/gds build/lef
 
 # Refresh the committed views after a layout or characterisation change.
-views: lef char verilog
+views: lef char verilog rings
 	cp $(LEF) lef/
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
+	cp build/rings/*.toml rings/
 
 # ----------------------------------------------------------------------------
 # characterisation
@@ -122,7 +124,7 @@ build/primitives/prim_inverter.gds: src/su130/primitives.py $(INSTALLED)
 
 block: $(BLOCK).gds
 
-$(BLOCK).v: $(wildcard src/su130/structures/*.py) src/su130/cells/__init__.py $(INSTALLED)
+$(BLOCK).v: src/su130/structures/block.py src/su130/structures/netlist.py src/su130/cells/__init__.py $(INSTALLED)
 	$(RUN) -m su130.structures.block $@
 
 $(BLOCK).odb $(BLOCK).def &: $(BLOCK).v $(LEF) flow/route.tcl flow/su_block.mk
@@ -142,6 +144,18 @@ route-%:
 
 $(BLOCK).gds: $(BLOCK).def $(GDS) src/su130/stream.py
 	$(RUN) -m su130.stream $(BLOCK).def su_block $@ $(LEF) -- $(GDS)
+
+# ----------------------------------------------------------------------------
+# ring oscillators
+# ----------------------------------------------------------------------------
+
+# Each ring's description (its loop stages and wire loads) and its Verilog.
+# Sign-off's ring benches read the committed descriptions under rings/.
+rings: $(RINGS)
+
+$(RINGS): $(wildcard src/su130/structures/*.py) src/su130/cells/__init__.py $(INSTALLED)
+	$(RUN) -m su130.structures.ring build/rings
+	touch $@
 
 # ----------------------------------------------------------------------------
 # checks

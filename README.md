@@ -24,7 +24,7 @@ Two commands cover normal use.
 
 | command | result |
 |---|---|
-| `make` | makes `.venv`, then builds every cell's GDS (`build/gds`), its LEF (`build/lef`), the routed block (`build/block`), the primitive test inverter (`build/primitives`), the extracted netlists (`build/extracted`), the Liberty at three corners (`build/lib`) and the Verilog models (`build/verilog`) |
+| `make` | makes `.venv`, then builds every cell's GDS (`build/gds`), its LEF (`build/lef`), the routed block (`build/block`), the primitive test inverter (`build/primitives`), the extracted netlists (`build/extracted`), the Liberty at three corners (`build/lib`), the Verilog models (`build/verilog`) and the ring descriptions and netlists (`build/rings`) |
 | `make check` | builds, writes the kit comparison again under `build/kit_comparison` and holds `doc/kit_comparison.rst` to it, runs pytest, then `signoff run` on `signoff/primitives.toml` and `signoff/su130.toml`, and prints `signoff/pending` |
 | `make kit-comparison` | writes `doc/kit_comparison.rst` from the rebuilt cells, to be committed after a cell or bench change |
 
@@ -153,11 +153,23 @@ The block su_block is a chain through two instances of every row cell, written a
 
 The GDS is streamed by `src/su130/stream.py` in klayout.db from the routed DEF, the su130 GDS and the platform GDS. Only the layer map is taken from the platform's KLayout technology file, because this KLayout does not read its purpose suffixes and its LEF paths count from the DEF's folder. The LEF files are given by whole path, the top-level pins are copied from the pin purpose to the drawing purpose, and any reader warning, empty cell or missing via ends the stream with an error. `signoff run` judges the block in its routed check (DRC in Magic and KLayout, and LVS).
 
-## 6 Device primitives
+## 6 Ring oscillators
+
+`src/su130/structures/ring.py` builds one ring oscillator for each of the nine cells with a signal path. Each loop holds copies of the cell under test and is closed through an su_dlrtp_1 enable stage, whose RESET_B is the ring's `enable` input and whose GATE is tied high, so that a disabled ring rests with every loop net at a known level. An su_conb_1 holds the latches under test transparent and the clock gates enabled (GATE high, GATE_N and SCE low). A loop of cells that do not invert holds one su_inv_1, placed right before D of the enable stage, so that every clock gate sees CLK low while the ring is disabled and its latch loads GATE. The enable stage's output is buffered by an su_inv_1, which clocks a ripple counter of eight stages. Each stage is an su_dlxtn_1 and su_dlxtp_1 pair fed back through an su_inv_1, and the last one drives the ring's `divided` output at the ring frequency over 256.
+
+`make rings` writes each ring's description (`build/rings/ring_CELL.toml`) and its structural Verilog. The description lists the loop stages from the enable stage round to its D input, with the wire capacitance on each stage's output. The descriptions are committed under `rings/`, and sign-off holds them to the rebuilt ones. Until the die is routed every wire is given 0.67 fF, the mean of the 23 chain nets of the routed su_block (0.33 to 1.53 fF from OpenROAD's `extract_parasitics` with the platform's `rcx_patterns.rules`), as each description states.
+
+Each ring has a command bench in `signoff/su130.toml` (`python -m su130.structures.ring_bench`), which sign-off runs at every corner on its own extracted cell netlists. The bench simulates the loop, the buffer and the first two divider stages for 24 ns after the enable and judges the last 16 ns. It prints the swing of the least-swinging loop net in percent of the supply, the period between rising mid-rail crossings of the enable stage's output, the divided frequency, and the first divider stage's frequency over the ring's. A ring that stops prints its swing alone. A ring that holds clock gates is run twice, with their latches set to 0 (`start0_`) and to 1 (`start1_`) before the enable. The specification rows ask for a swing of at least 80 % at every corner, a tt period between 1 and 3 ns, a divided frequency under 25 MHz at ff, and the first divider stage at half the frequency of the fastest ring at ff, which is ring_su_dlrtp_1.
+
+The rings and their figures are listed below, from RUN_NAME.
+
+RING_TABLE
+
+## 7 Device primitives
 
 `src/su130/primitives.py` holds the nfet, pfet, tap and pin primitives of the reference document "KLayout LVS Setup with Sky130 PDK" (sections NMosfet, PMosfet, Tap and Pin), as PDKMaster objects on c4m-pdk-sky130. The least W is 0.42 um for both devices, because the combined ngspice models start there although the DRC deck takes 0.36 um, and the least L is 0.15 um. The document's CMOS inverter, built from the primitives alone, is signed off by `signoff/primitives.toml` with a switching-threshold bench (`benches/prim_inverter_dc.sp`).
 
-## 7 Repository
+## 8 Repository
 
 The folders follow the flow. The table gives the layout of the repository.
 
@@ -166,13 +178,14 @@ The folders follow the flow. The table gives the layout of the repository.
 | `src/su130/` | template, primitives, flexcell canvas, strip builder, finish, LEF writer, GDS streaming, build entry |
 | `src/su130/cells/` | one generator module for each cell family |
 | `src/su130/char/` | ngspice characteriser, Liberty writer, Liberty reader and Verilog writer |
-| `src/su130/structures/` | structural Verilog of the routed block |
+| `src/su130/structures/` | structural Verilog of the routed block, the ring generator and the ring bench |
 | `src/su130/studies/` | the kit comparison and its page writer |
 | `flow/` | OpenROAD place-and-route script and each block's floorplan |
 | `cells/` | hand-written schematics (`su_*.spice`), never derived from the layout, read by the flexcell generators |
 | `lef/` | committed LEF abstracts, generated by `src/su130/lef.py` |
 | `lib/` | committed Liberty libraries, generated by `src/su130/char` |
 | `verilog/` | committed Verilog models, generated by `src/su130/char/verilog.py` |
+| `rings/` | committed ring descriptions, generated by `src/su130/structures/ring.py` |
 | `benches/` | ngspice decks of the specification rows |
 | `signoff/` | sign-off configurations, the specification part and the pending list |
 | `tests/` | pytest tests, `tests/cases/` (own inputs), `tests/fixtures/` (taken from elsewhere), `tests/faults/` (deliberate test bugs) |
