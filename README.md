@@ -28,7 +28,7 @@ Two commands cover normal use.
 | `make check` | builds, writes the kit comparison again under `build/kit_comparison` and holds `doc/kit_comparison.rst` to it, runs pytest, then `signoff run` on `signoff/primitives.toml` and `signoff/su130.toml`, and prints `signoff/pending` |
 | `make kit-comparison` | writes `doc/kit_comparison.rst` from the rebuilt cells, to be committed after a cell or bench change |
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the library is not signed off while any row remains there. After a layout or characterisation change, `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, which sign-off compares with the rebuilt views.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the library is not signed off while any row remains there. After a layout or characterisation change, `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the ring descriptions into `rings/`, which sign-off compares with the rebuilt views.
 
 The Python packages are pinned in `pyproject.toml` and come from PyPI: PDKMaster, c4m-flexcell, c4m-pdk-sky130, klayout, numpy and pytest.
 
@@ -159,11 +159,23 @@ The GDS is streamed by `src/su130/stream.py` in klayout.db from the routed DEF, 
 
 `make rings` writes each ring's description (`build/rings/ring_CELL.toml`) and its structural Verilog. The description lists the loop stages from the enable stage round to its D input, with the wire capacitance on each stage's output. The descriptions are committed under `rings/`, and sign-off holds them to the rebuilt ones. Until the die is routed every wire is given 0.67 fF, the mean of the 23 chain nets of the routed su_block (0.33 to 1.53 fF from OpenROAD's `extract_parasitics` with the platform's `rcx_patterns.rules`), as each description states.
 
-Each ring has a command bench in `signoff/su130.toml` (`python -m su130.structures.ring_bench`), which sign-off runs at every corner on its own extracted cell netlists. The bench simulates the loop, the buffer and the first two divider stages for 24 ns after the enable and judges the last 16 ns. It prints the swing of the least-swinging loop net in percent of the supply, the period between rising mid-rail crossings of the enable stage's output, the divided frequency, and the first divider stage's frequency over the ring's. A ring that stops prints its swing alone. A ring that holds clock gates is run twice, with their latches set to 0 (`start0_`) and to 1 (`start1_`) before the enable. The specification rows ask for a swing of at least 80 % at every corner, a tt period between 1 and 3 ns, a divided frequency under 25 MHz at ff, and the first divider stage at half the frequency of the fastest ring at ff, which is ring_su_dlrtp_1.
+Each ring has a command bench in `signoff/su130.toml` (`python -m su130.structures.ring_bench`), which sign-off runs at every corner on its own extracted cell netlists. The bench simulates the loop and the buffer for 24 ns after the enable and judges the last 16 ns. It prints the swing of the least-swinging loop net in percent of the supply, the period between rising mid-rail crossings of the enable stage's output, and the divided frequency, which is the ring frequency over 256 by construction. For ring_su_dlrtp_1, the fastest ring at ff, the bench is given `--divider` and also simulates the first two divider stages (the second as the first's load) for 48 ns, judging the last 32 ns, and prints the first stage's frequency over the ring's. A ring that stops prints its swing alone. A ring that holds clock gates is run twice, with their latches set to 0 (`start0_`) and to 1 (`start1_`) before the enable. The specification rows ask for a swing of at least 80 % at every corner, a tt period between 1 and 3 ns, a divided frequency under 25 MHz at ff, and the first divider stage at half the ring frequency of ring_su_dlrtp_1 at ff.
 
-The rings and their figures are listed below, from RUN_NAME.
+The rings and their figures are listed below, from `taskset -c 2,3 signoff run signoff/su130.toml --only spec` at commit 4198cca (200 s on 2 cores, the bench output of each ring and corner).
 
-RING_TABLE
+| ring | loop after the enable stage | period tt / ss / ff (ns) | divided tt / ss / ff (MHz) | least swing (% of VPWR) |
+|---|---|---|---|---|
+| ring_su_inv_1 | 19 su_inv_1 | 1.96 / 2.92 / 1.47 | 2.00 / 1.34 / 2.66 | 103.6 |
+| ring_su_inv_2 | 23 su_inv_2 | 1.98 / 2.95 / 1.49 | 1.98 / 1.33 / 2.62 | 103.1 |
+| ring_su_clkbuf_4 | 7 su_clkbuf_4, su_inv_1 | 1.88 / 2.82 / 1.39 | 2.08 / 1.38 / 2.80 | 103.4 |
+| ring_su_dlxtp_1 | 4 su_dlxtp_1, su_inv_1 | 1.96 / 3.11 / 1.38 | 1.99 / 1.25 / 2.83 | 103.5 |
+| ring_su_dlxtn_1 | 4 su_dlxtn_1, su_inv_1 | 1.96 / 3.12 / 1.38 | 1.99 / 1.25 / 2.84 | 103.5 |
+| ring_su_dlrtp_1 | 2 su_dlrtp_1, su_inv_1 | 1.80 / 2.86 / 1.26 | 2.17 / 1.36 / 3.10 | 103.7 |
+| ring_su_dlclkp_1 | 7 su_dlclkp_1, su_inv_1 | 2.00 / 3.01 / 1.48 | 1.96 / 1.30 / 2.64 | 103.1 |
+| ring_su_sdlclkp_1 | 7 su_sdlclkp_1, su_inv_1 | 2.03 / 3.08 / 1.50 | 1.92 / 1.27 / 2.60 | 103.4 |
+| ring_su_dlclkp_2 | 7 su_dlclkp_2, su_inv_1 | 1.88 / 2.84 / 1.38 | 2.08 / 1.38 / 2.82 | 103.2 |
+
+The swing exceeds the supply because the loop nets overshoot both rails by a few percent (-0.08 V and 1.92 V at tt in ring_su_inv_1). Each stage's input edge couples into its output through the gate-drain capacitance before the output turns. The clock-gate rings gave the same figures from both latch states. The first divider stage of ring_su_dlrtp_1 toggled at 0.500 of the ring frequency at every corner. With the inverter of ring_su_dlclkp_1 moved to right after the enable stage, the ring never starts from latches at 0 (swing 0 %), which a pytest case keeps.
 
 ## 7 Device primitives
 
