@@ -20,8 +20,10 @@ cells of the library (every one on c4m-flexcell but su_sdlclkp_1, which is
 drawn by the project's strip builder), a routed block of these cells, and
 their characterisation with Liberty at three corners and Verilog models are
 built, and so is the comparison of every cell with the kit's hs and hd cells.
-The die, the rings, some faults, the second extractor and the ring study are
-not, and each of them stands in ``signoff/pending`` until it is.
+The nine rings are built as netlists and simulated at every corner, but not
+yet routed. The die, chain64, the array, some faults, the second extractor and
+the ring study are not built, and each of them stands in ``signoff/pending``
+until it is.
 A row whose test belongs to one of these parts names the part that will carry
 it.
 
@@ -101,9 +103,13 @@ Findings) are listed below with the fix taken into revision 2.
        ring_su_inv_1's list and reuses the neighbouring capacitance. The bench
        always prints the swing, period and frequency are under may_fail, and
        the oscillation row is judged on the swing.
-     - The ``[[fault]]`` entry, which must fail the oscillation row of
-       ring_su_inv_1. The rings and faults are not built yet and are listed in
-       ``signoff/pending``.
+     - The ``[[fault]]`` entry ``ring_even_stages``, whose patch takes one
+       su_inv_1 out of ``rings/ring_su_inv_1.toml``. In the faults check of
+       the sign-off run in ``.ci/run`` at commit 1e0ec70 the patched ring
+       swung 0 % at all three corners and failed its oscillation row. Until
+       the die is routed the description is written by the ring generator
+       with an estimated 0.67 fF on every net, as ``signoff/pending`` records
+       under the die.
    * - DR-06
      - The pin-less GDS test removed met1 pin 68/16, but su130 signal pins are
        li1 (67/16) and the texts on 67/5 and 68/5 survive. The counts do not
@@ -158,16 +164,22 @@ Findings) are listed below with the fix taken into revision 2.
      - high
      - Each loop contains su130 cells only, its output is buffered by an su130
        stage, and OpenSTA times each ring's own netlist.
-     - The ring study at tt and ss. The rings and studies are not built yet
-       and are listed in ``signoff/pending``.
+     - The ring netlists, whose loops hold su130 cells only and whose enable
+       stage output is buffered by an su_inv_1 (``tests/test_ring.py``). The
+       ring study at tt and ss, which times each ring's own netlist in
+       OpenSTA, is not built yet and is listed in ``signoff/pending``.
    * - DR-11
      - Simulating the divide-by-256 counter costs about 11 min for each ring
        and corner, about 5 CPU-hours in all.
      - medium
      - The divided frequency is the ring frequency over 256 by construction,
        and only the first divider stage is simulated toggling at ff.
-     - The ff row of the first divider stage. The rings are not built yet and
-       are listed in ``signoff/pending``.
+     - The row ``first_divider_ff``. The bench of ring_su_dlrtp_1, the
+       fastest ring at ff, simulates the first two divider stages, and in the
+       sign-off run in ``.ci/run`` at commit 1e0ec70 the first stage toggled
+       at 0.500 of the ring frequency at ff. The other rings print the
+       divided frequency as the ring frequency over 256 and simulate no
+       divider.
    * - DR-12
      - With a clock placed on a latch's D input, the OpenSTA loop sum left out
        that latch's D to Q delay of 0.18 ns.
@@ -191,8 +203,9 @@ Findings) are listed below with the fix taken into revision 2.
 2 Cases of the second review
 ============================
 
-The cases of the second review are listed below. The fixes of R2-1 to R2-3
-go into parts that are not built yet. R2-4 comes from the probe of
+The cases of the second review are listed below. The fix of R2-1 is built
+with the rings, and those of R2-2 and R2-3 go into parts that are not built
+yet. R2-4 comes from the probe of
 c4m-flexcell that the second review records, and its fix is built.
 
 .. list-table::
@@ -215,9 +228,12 @@ c4m-flexcell that the second review records, and its fix is built.
        clock gate sees CLK low while the ring is disabled. The ring
        description carries this order as a rule.
      - The oscillation rows of ring_su_dlclkp_1, ring_su_sdlclkp_1 and
-       ring_su_dlclkp_2, run from both initial states of the internal
-       latches. The rings are not built yet and are listed in
-       ``signoff/pending``.
+       ring_su_dlclkp_2 from latches set to 0 and to 1 before the enable
+       (``_start0`` and ``_start1``), which passed at every corner in the
+       sign-off run in ``.ci/run`` at commit 1e0ec70. ``tests/test_ring.py``
+       checks the inverter's place from the Liberty functions, and runs a
+       case with the inverter right after the enable stage, which stops
+       (swing 0 %) from latches at 0.
    * - R2-2
      - su_dlxtp_1 and su_mux2_1 do not invert, so the loop of chain64 only
        holds its state. With one inverter and no reset the chain can hold
@@ -284,14 +300,16 @@ found within budget) and found no fault in them.
      - Sign-off's drc and abutment checks of su_inv_1.
    * - ring stage counts with the su_dlrtp_1 enable
      - 7 to 29 inverters or 2 to 5 latches give a 1 to 3 ns period
-     - The period rows of the rings. The rings are not built yet and are
-       listed in ``signoff/pending``.
+     - The period rows of the rings. With 19 su_inv_1, 23 su_inv_2, 7
+       su_clkbuf_4, 4 latches, 2 su_dlrtp_1 or 7 clock gates the tt periods
+       are 1.80 to 2.03 ns in the sign-off run in ``.ci/run`` at commit
+       1e0ec70.
    * - divided ring frequency
      - a 1 ns ring stays under 10 MHz at ff with a 2.5 times speed-up, and a
        3 ns ring gives about 0.65 MHz at ss
      - The divided-frequency rows of the rings and the ff row of the first
-       divider stage. The rings are not built yet and are listed in
-       ``signoff/pending``.
+       divider stage. The divided outputs lie between 2.60 and 3.10 MHz at ff
+       and between 1.25 and 1.38 MHz at ss in the same run.
    * - die pins
      - 21 of 24 signal pins, with select lines common to the structures
      - The die netlist. The die is not built yet and is listed in
