@@ -14,7 +14,7 @@ import pytest
 
 from su130.char.cells import evaluate
 from su130.char.liberty_read import read_liberty
-from su130.char.spice import Waves, model_lines
+from su130.char.spice import SimulationError, Waves, model_lines
 from su130.structures import ring_bench
 from su130.structures.netlist import NetlistError
 from su130.structures.ring import (CLOCK_GATES, ENABLE, ENABLE_TIES, RINGS, ROLES, RingError,
@@ -317,7 +317,7 @@ def test_deck_sets_clock_gate_latches_for_each_start(cells_netlist, header):
 
 
 def test_deck_refuses_a_cell_missing_from_the_netlist(cells_netlist, header):
-    with pytest.raises(BenchError, match="no subcircuit su_inv_2"):
+    with pytest.raises(SimulationError, match="no subcircuit su_inv_2"):
         deck(design("su_inv_2"), header, cells_netlist, VDD)
 
 

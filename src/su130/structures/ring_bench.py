@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from su130.char.spice import Session, SimulationError
+from su130.char.spice import Session, SimulationError, read_ports
 from su130.structures.ring import CLOCK_GATES, RingError, module, read_description, wires
 
 POWER  = ("VPWR", "VPB")
@@ -87,24 +87,11 @@ def figures(waves, loop_nets, divider_net, start, supply):
 # deck
 # ----------------------------------------------------------------------------
 
-def read_ports(netlist):
-    """Port order of every subcircuit in a netlist."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise BenchError(f"{netlist}: no cell netlist")
-    ports = {}
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            ports[words[1]] = words[2:]
-    return ports
-
-
 def deck(ring, header, netlist, supply, start=None, divider=0):
     """Deck of the ring, its buffer and the first `divider` counter stages;
     start sets the clock gates' latches to 0 or 1 before the enable."""
-    ports = read_ports(netlist)
     cells = module(ring, divider=divider)
+    ports = {cell: read_ports(netlist, cell) for cell in {item.cell for item in cells.instances}}
     loads = wires(ring, divider=divider)
     lines = [f"* {ring.name}", f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}", f"vvdd vdd 0 {supply:g}",
@@ -112,8 +99,6 @@ def deck(ring, header, netlist, supply, start=None, divider=0):
 
     # cells
     for instance in cells.instances:
-        if instance.cell not in ports:
-            raise BenchError(f"{netlist}: no subcircuit {instance.cell} for {instance.name}")
         nets = []
         for port in ports[instance.cell]:
             if port in POWER:
