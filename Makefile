@@ -124,7 +124,8 @@ build/primitives/prim_inverter.gds: src/su130/primitives.py $(INSTALLED)
 
 block: $(BLOCK).gds
 
-$(BLOCK).v: src/su130/structures/block.py src/su130/structures/netlist.py src/su130/cells/__init__.py $(INSTALLED)
+$(BLOCK).v: src/su130/structures/block.py src/su130/structures/netlist.py src/su130/directions.py \
+           $(INSTALLED)
 	$(RUN) -m su130.structures.block $@
 
 $(BLOCK).odb $(BLOCK).def &: $(BLOCK).v $(LEF) flow/route.tcl flow/su_block.mk
@@ -153,7 +154,7 @@ $(BLOCK).gds: $(BLOCK).def $(GDS) src/su130/stream.py
 # Sign-off's ring benches read the committed descriptions under rings/.
 rings: $(RINGS)
 
-$(RINGS): $(wildcard src/su130/structures/*.py) src/su130/cells/__init__.py $(INSTALLED)
+$(RINGS): $(wildcard src/su130/structures/*.py) src/su130/directions.py $(INSTALLED)
 	$(RUN) -m su130.structures.ring build/rings
 	touch $@
 

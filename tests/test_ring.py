@@ -233,7 +233,7 @@ def test_swing_judge_around_80_percent(share, passes):
 def test_waveform_that_never_crosses_mid_rail_has_no_period():
     time, volts = square(2e-9, 0.95, 1.75, 40e-9)
     waves = Waves(time, {"ring0": volts, "div1": volts})
-    result = figures(waves, ["ring0"], "div1", 20e-9, VDD)
+    result = figures(waves, ["ring0"], "div1", 20e-9, VDD, 256)
     assert set(result) == {"swing_pct"}
     assert not judged(result["swing_pct"])
 
@@ -241,7 +241,7 @@ def test_waveform_that_never_crosses_mid_rail_has_no_period():
 def test_stopped_ring_swings_nothing():
     time = np.linspace(0, 40e-9, 4001)
     waves = Waves(time, {"ring0": np.full_like(time, VDD), "div1": np.zeros_like(time)})
-    result = figures(waves, ["ring0"], "div1", 20e-9, VDD)
+    result = figures(waves, ["ring0"], "div1", 20e-9, VDD, 256)
     assert result == {"swing_pct": 0.0}
 
 
@@ -251,7 +251,7 @@ def test_least_swinging_net_is_judged(order):
     _, part = square(2e-9, 0.3, 1.5, 40e-9)
     vectors = {"a": full, "b": part}
     waves = Waves(time, {**vectors, "div1": square(4e-9, 0, VDD, 40e-9)[1]})
-    result = figures(waves, list(order), "div1", 20e-9, VDD)
+    result = figures(waves, list(order), "div1", 20e-9, VDD, 256)
     assert result["swing_pct"] == pytest.approx(100 * 1.2 / VDD)
 
 
@@ -259,7 +259,7 @@ def test_period_and_divider_ratio_of_known_waves():
     time, ring = square(2e-9, 0, VDD, 40e-9)
     _, divided = square(4e-9, 0, VDD, 40e-9)
     result = figures(Waves(time, {"ring0": ring, "div1": divided}), ["ring0"], "div1",
-                     20e-9, VDD)
+                     20e-9, VDD, 256)
     assert result["period_ns"] == pytest.approx(2.0, rel=1e-6)
     assert result["divided_mhz"] == pytest.approx(1e3 / (2.0 * 256), rel=1e-6)
     assert result["divider_ratio"] == pytest.approx(0.5, rel=1e-6)

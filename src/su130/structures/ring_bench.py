@@ -65,16 +65,16 @@ def period(time, volts, start, supply):
     return float(np.mean(np.diff(edges)))
 
 
-def figures(waves, loop_nets, divider_net, start, supply):
-    """Swing of the least-swinging loop net, and the ring's period, divided
-    frequency and first divider stage toggling where the ring runs (the
-    last only where a divider net is given)."""
+def figures(waves, loop_nets, divider_net, start, supply, division):
+    """Swing of the least-swinging loop net, and the ring's period, the
+    frequency divided by `division` and the first divider stage toggling
+    where the ring runs (the last only where a divider net is given)."""
     result = {"swing_pct": min(swing(waves.time, waves[net], start, supply) for net in loop_nets)}
     ring_period = period(waves.time, waves[loop_nets[0]], start, supply)
     if ring_period is None:
         return result
     result["period_ns"] = ring_period * 1e9
-    result["divided_mhz"] = 1e-6 / (ring_period * 256)
+    result["divided_mhz"] = 1e-6 / (ring_period * division)
     if divider_net is None:
         return result
     divided_period = period(waves.time, waves[divider_net], start, supply)
@@ -156,7 +156,7 @@ def simulate(ring, header, netlist, supply, folder, divider=False):
         finally:
             session.close()
         for key, value in figures(waves, loop_nets, divider_net, stop - window_ns * 1e-9,
-                                  supply).items():
+                                  supply, 2 ** ring.divider).items():
             result[prefix + key] = value
     return result
 
