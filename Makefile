@@ -26,15 +26,20 @@ LIB         := $(CORNERS:%=build/lib/su130__%.lib)
 TYPICAL     := build/lib/su130__tt_025C_1v80.lib
 VERILOG     := $(CELLS:%=build/verilog/%.v)
 
-BLOCK       := build/block/su_block
+DIE         := build/die/su_testdie
+STRUCTURE   := $(addprefix src/su130/structures/,die.py ring.py netlist.py) src/su130/directions.py
 RINGS       := build/rings/.done
+
+# OpenROAD places and routes the die on a fixed thread count, because its
+# results can change with the count and the ring descriptions are committed.
+DIE_THREADS := 2
 
 KIT_EXTRACTED := build/extracted/hd/.done
 
-.PHONY: all gds lef extract char liberty verilog views primitives block rings check signoff \
-        test pending clean kit-comparison kit-check
+.PHONY: all gds lef extract char liberty verilog views primitives die rings check signoff \
+        test pending clean kit-comparison kit-check wire-check
 
-all: gds lef block rings primitives char verilog
+all: gds lef die rings primitives char verilog
 
 # ----------------------------------------------------------------------------
 # environment
@@ -119,50 +124,53 @@ build/primitives/prim_inverter.gds: src/su130/primitives.py $(INSTALLED)
 	$(RUN) -m su130.primitives build/primitives
 
 # ----------------------------------------------------------------------------
-# routed block
+# test die
 # ----------------------------------------------------------------------------
 
-block: $(BLOCK).gds
+die: $(DIE).gds
 
-$(BLOCK).v: src/su130/structures/block.py src/su130/structures/netlist.py src/su130/directions.py \
-           $(INSTALLED)
-	$(RUN) -m su130.structures.block $@
-
-$(BLOCK).odb $(BLOCK).def &: $(BLOCK).v $(LEF) flow/route.tcl flow/su_block.mk
-	$(MAKE) --no-print-directory -f flow/su_block.mk -f Makefile route-su_block
+$(DIE).v: $(STRUCTURE) $(INSTALLED)
+	$(RUN) -m su130.structures.die $@
 
 # OpenROAD's log is long, so it goes to a file and only its tail is shown.
 # The tap and fill cells come from the row template table, which reads them
 # from the platform configuration.
+$(DIE).odb $(DIE).def $(DIE).spef &: $(DIE).v $(LEF) flow/route.tcl flow/su_testdie.mk
+	$(MAKE) --no-print-directory -f flow/su_testdie.mk -f Makefile route-su_testdie
+
 route-%:
-	FLOW_HOME=$(FLOW_HOME) DESIGN=$* NETLIST=build/block/$*.v CELL_LEFS="$(LEF)" \
+	FLOW_HOME=$(FLOW_HOME) DESIGN=$* NETLIST=build/die/$*.v CELL_LEFS="$(LEF)" \
 	TAP_CELL_NAME="$$($(RUN) -m su130.template tap_cell)" \
 	FILL_CELLS="$$($(RUN) -m su130.template fill_cells)" \
-	OUT_DIR=build/block openroad -exit -no_init -no_splash -threads $(NUM_CORES) \
-	    flow/route.tcl > build/block/$*.route.log 2>&1 \
-	    || { tail -20 build/block/$*.route.log; exit 1; }
-	@tail -1 build/block/$*.route.log
+	OUT_DIR=build/die openroad -exit -no_init -no_splash -threads $(DIE_THREADS) \
+	    flow/route.tcl > build/die/$*.route.log 2>&1 \
+	    || { tail -20 build/die/$*.route.log; exit 1; }
+	@tail -1 build/die/$*.route.log
 
-$(BLOCK).gds: $(BLOCK).def $(GDS) src/su130/stream.py
-	$(RUN) -m su130.stream $(BLOCK).def su_block $@ $(LEF) -- $(GDS)
+$(DIE).gds: $(DIE).def $(GDS) src/su130/stream.py
+	$(RUN) -m su130.stream $(DIE).def su_testdie $@ $(LEF) -- $(GDS)
+
+# One routed net's extracted capacitance against its length on each layer.
+wire-check: $(DIE).def $(DIE).spef $(INSTALLED)
+	$(RUN) -m su130.structures.wires $(DIE).def $(DIE).spef
 
 # ----------------------------------------------------------------------------
 # ring oscillators
 # ----------------------------------------------------------------------------
 
-# Each ring's description (its loop stages and wire loads) and its Verilog.
-# Sign-off's ring benches read the committed descriptions under rings/.
+# Each ring's description, its loop stages with the routed wire capacitance
+# of the die. Sign-off's ring benches read the committed ones under rings/.
 rings: $(RINGS)
 
-$(RINGS): $(wildcard src/su130/structures/*.py) src/su130/directions.py $(INSTALLED)
-	$(RUN) -m su130.structures.ring build/rings
+$(RINGS): $(DIE).spef $(STRUCTURE) src/su130/structures/spef.py $(INSTALLED)
+	$(RUN) -m su130.structures.ring build/rings $(DIE).spef
 	touch $@
 
 # ----------------------------------------------------------------------------
 # checks
 # ----------------------------------------------------------------------------
 
-check: all kit-check test signoff pending
+check: all kit-check wire-check test signoff pending
 
 signoff: all
 	$(SIGNOFF) run signoff/primitives.toml

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# route.tcl  Places and routes a structural block in hs rows
+# route.tcl  Places, routes and extracts a structural block in hs rows
 # ----------------------------------------------------------------------------
 
 foreach name {FLOW_HOME DESIGN NETLIST CELL_LEFS OUT_DIR DIE_AREA CORE_AREA PLACE_DENSITY
@@ -77,4 +77,9 @@ if {$violations != 0} {
 
 write_db  $out/$design.odb
 write_def $out/$design.def
+
+# routed wires with the platform's own extraction rules
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $platform/rcx_patterns.rules
+write_spef $out/$design.spef
 puts "route.tcl: $design has [llength [get_cells *]] instances"

@@ -17,9 +17,9 @@ from su130.char.liberty_read import read_liberty
 from su130.char.spice import SimulationError, Waves, model_lines
 from su130.structures import ring_bench
 from su130.structures.netlist import NetlistError
-from su130.structures.ring import (CLOCK_GATES, ENABLE, ENABLE_TIES, RINGS, ROLES, RingError,
-                                   description, design, loop, module, read_description, verilog,
-                                   wires)
+from su130.structures.ring import (CLOCK_GATES, ENABLE, ENABLE_TIES, RINGS, ROLES, ROUTED,
+                                   RingError, description, design, loop, module,
+                                   read_description, verilog, wires)
 from su130.structures.ring_bench import (BenchError, deck, figures, period, rising, starts,
                                          swing)
 
@@ -113,10 +113,11 @@ def test_an_even_loop_is_refused():
         loop("su_nand2_1", 3)
 
 
-def test_committed_descriptions_are_the_generator_output():
+def test_committed_descriptions_hold_the_generator_loops_with_routed_wires():
     for cell in RINGS:
-        text = (COMMITTED / f"ring_{cell}.toml").read_text()
-        assert text == description(design(cell))
+        ring = read_description(COMMITTED / f"ring_{cell}.toml")
+        assert [stage.cell for stage in ring.stages] == [stage.cell for stage in design(cell).stages]
+        assert ring.wires == ROUTED
 
 
 # ----------------------------------------------------------------------------

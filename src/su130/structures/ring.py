@@ -54,13 +54,16 @@ RINGS = {
 
 DIVIDER = 8                     # divide-by-2 stages, 256 in all
 
-# Until the die is routed, every net gets the mean routed capacitance of the
-# 23 chain nets of su_block (0.33 to 1.53 fF), read with OpenROAD's
-# extract_parasitics and the sky130hs rcx_patterns.rules at commit 987ff4e.
+# Pre-route estimate, used where no routed die is at hand: the mean of the
+# 23 chain nets of an earlier routed block (0.33 to 1.53 fF), read with
+# OpenROAD's extract_parasitics and the sky130hs rcx_patterns.rules.
 WIRE_FF = 0.67
 WIRES   = ("estimate: 0.67 fF on every net, the mean of the 23 chain nets of the routed "
            "su_block (0.33 to 1.53 fF) from OpenROAD extract_parasitics with the sky130hs "
            "rcx_patterns.rules; the die flow replaces it with routed values")
+ROUTED  = ("routed: total capacitance of each net of su_testdie from OpenROAD "
+           "extract_parasitics with the sky130hs rcx_patterns.rules; divider_wire_ff is the "
+           "largest of the divider's nets")
 
 KEYS = {"ring", "cell", "divider", "wires", "buffer_wire_ff", "divider_wire_ff", "stages"}
 
@@ -251,16 +254,37 @@ def verilog(ring):
         raise RingError(str(error)) from None
 
 
+def routed(ring, caps):
+    """The ring with each wire taken from the die's extracted capacitance
+    (fF by net name), whose nets carry the ring's name as a prefix."""
+    def cap(net):
+        key = f"{ring.name}_{net}"
+        if key not in caps:
+            raise RingError(f"{ring.name}: net {key} has no routed capacitance in the die's "
+                            f"extraction")
+        return caps[key]
+
+    stages = tuple(Stage(stage.cell, cap(loop_net(index)))
+                   for index, stage in enumerate(ring.stages))
+    dividers = [cap(net) for net in wires(ring) if net.startswith("div") or net == "divided"]
+    return Ring(ring.name, ring.cell, ring.divider, ROUTED, cap("tap"), max(dividers), stages)
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python -m su130.structures.ring OUT_DIR", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python -m su130.structures.ring OUT_DIR DIE.spef", file=sys.stderr)
         return 2
+    from su130.structures.spef import SpefError, read_spef
+    try:
+        caps = read_spef(argv[2])
+        designs = [routed(design(cell), caps) for cell in RINGS]
+    except (RingError, SpefError) as error:
+        print(f"ring: {error}", file=sys.stderr)
+        return 1
     folder = Path(argv[1])
     folder.mkdir(parents=True, exist_ok=True)
-    for cell in RINGS:
-        ring = design(cell)
+    for ring in designs:
         (folder / f"{ring.name}.toml").write_text(description(ring))
-        (folder / f"{ring.name}.v").write_text(verilog(ring))
     return 0
 
 
