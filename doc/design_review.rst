@@ -20,10 +20,11 @@ cells of the library (every one on c4m-flexcell but su_sdlclkp_1, which is
 drawn by the project's strip builder), a routed block of these cells, and
 their characterisation with Liberty at three corners and Verilog models are
 built, and so is the comparison of every cell with the kit's hs and hd cells.
-The nine rings are built as netlists and simulated at every corner, but not
-yet routed. The die, chain64, the array, some faults, the second extractor and
-the ring study are not built, and each of them stands in ``signoff/pending``
-until it is.
+The nine rings are routed on the test die su_testdie with their select decode
+and output multiplexer, and simulated at every corner with the die's routed
+wire capacitance. chain64, the array, the die's timing, some faults, the
+second extractor and the ring study are not built, and each of them stands in
+``signoff/pending`` until it is.
 A row whose test belongs to one of these parts names the part that will carry
 it.
 
@@ -52,9 +53,11 @@ Findings) are listed below with the fix taken into revision 2.
      - The die infrastructure is built from su130 cells, with hs tap and fill
        only. su_nand2_1, su_nor2_1 and su_mux2_1 are added, and a flip-flop is
        an su_dlxtn_1 and su_dlxtp_1 pair.
-     - Sign-off's routed check on the die. The three cells are built, signed
-       off and used by the routed block, but the die is not built yet and is
-       listed in ``signoff/pending``.
+     - Sign-off's routed check on su_testdie, whose only kit cells are the
+       platform's tap and fill. In ``signoff run signoff/su130.toml`` at
+       commit ab5d90a the die's 3,710 devices matched in LVS and DRC found
+       nothing in Magic or KLayout. The ring benches simulate the divider's
+       first two stages at every corner.
    * - DR-02
      - One ngspice process per table paid about 6 s of model load about 69
        times per corner, and 7 by 7 constraint tables needed about 50,000
@@ -106,10 +109,10 @@ Findings) are listed below with the fix taken into revision 2.
      - The ``[[fault]]`` entry ``ring_even_stages``, whose patch takes one
        su_inv_1 out of ``rings/ring_su_inv_1.toml``. In the faults check of
        the sign-off run in ``.ci/run`` at commit 1e0ec70 the patched ring
-       swung 0 % at all three corners and failed its oscillation row. Until
-       the die is routed the description is written by the ring generator
-       with an estimated 0.67 fF on every net, as ``signoff/pending`` records
-       under the die.
+       swung 0 % at all three corners and failed its oscillation row. The
+       descriptions now carry the routed capacitance of su_testdie's nets,
+       written by the die flow from its extraction, and the patch keeps the
+       routed value of the stage before the removed one.
    * - DR-06
      - The pin-less GDS test removed met1 pin 68/16, but su130 signal pins are
        li1 (67/16) and the texts on 67/5 and 68/5 survive. The counts do not
@@ -256,8 +259,9 @@ c4m-flexcell that the second review records, and its fix is built.
      - OpenSTA setup and hold on the routed die with parasitics at every
        corner, and a gate-level test that writes and scans out each array
        cell and shifts chain64. Either failure fails CI.
-     - Both checks, carried by the die. The die is not built yet and is listed
-       in ``signoff/pending``.
+     - Both checks, carried by the die. The die is routed with the rings
+       only, and both checks are listed in ``signoff/pending`` (timing:die
+       and logic:die_scan).
    * - R2-4
      - The reason first given for drawing the cells without c4m-flexcell (its
        cells on a 3.33 um canvas carry in-cell taps with gate poly over a tap

@@ -24,8 +24,8 @@ Two commands cover normal use.
 
 | command | result |
 |---|---|
-| `make` | makes `.venv`, then builds every cell's GDS (`build/gds`), its LEF (`build/lef`), the routed block (`build/block`), the primitive test inverter (`build/primitives`), the extracted netlists (`build/extracted`), the Liberty at three corners (`build/lib`), the Verilog models (`build/verilog`) and the ring descriptions and netlists (`build/rings`) |
-| `make check` | builds, writes the kit comparison again under `build/kit_comparison` and holds `doc/kit_comparison.rst` to it, runs pytest, then `signoff run` on `signoff/primitives.toml` and `signoff/su130.toml`, and prints `signoff/pending` |
+| `make` | makes `.venv`, then builds every cell's GDS (`build/gds`), its LEF (`build/lef`), the routed test die with its parasitics (`build/die`), the primitive test inverter (`build/primitives`), the extracted netlists (`build/extracted`), the Liberty at three corners (`build/lib`), the Verilog models (`build/verilog`) and the ring descriptions with the die's routed wires (`build/rings`) |
+| `make check` | builds, writes the kit comparison again under `build/kit_comparison` and holds `doc/kit_comparison.rst` to it, checks one routed net's capacitance against its length (`make wire-check`), runs pytest, then `signoff run` on `signoff/primitives.toml` and `signoff/su130.toml`, and prints `signoff/pending` |
 | `make kit-comparison` | writes `doc/kit_comparison.rst` from the rebuilt cells, to be committed after a cell or bench change |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the library is not signed off while any row remains there. After a layout or characterisation change, `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the ring descriptions into `rings/`, which sign-off compares with the rebuilt views.
@@ -147,35 +147,63 @@ The run that wrote the committed page took 222 s on 2 cores (`taskset -c 0,1 mak
 
 The template is one table in `src/su130/template.py`, read from the platform's technology LEF, merged LEF, track script, tap script and configuration, from the kit's KLayout layer table, and, for the n-well, implant and npc edges that no LEF holds, read-only from hs inv_1 and the tap cell in the platform GDS. `python -m su130.template` prints every entry with its source.
 
-## 5 Routed block
+## 5 Test die
 
-The block su_block is a chain through two instances of every row cell, written as structural Verilog by `src/su130/structures/block.py`. The chain runs through one input of each cell (A of an inverter, buffer or gate, A0 of the multiplexer, D of a latch, CLK of a clock gate), and every other input goes to a block net named for its use. The two su_conb_1 instances tie four of those nets (RESET_B of the reset latches and the clock-gate enables high, SCE and GATE_N low), as the rings of the test die will hold their latches open and clock gates enabled, and the rest are block ports. It is placed and routed by OpenROAD with `flow/route.tcl` on the sky130hs platform, using the platform's technology LEF, track, tap and PDN scripts, and its tap and fill cells only. The floorplan is in `flow/su_block.mk`. Placement is driven by wirelength only and no timing is run, because the flow does not read the su130 Liberty yet.
+The test die su_testdie is one block on the sky130hs platform that holds the nine ring oscillators of section 6, a decode that enables one ring at a time and a multiplexer that brings that ring's divided output to one pin. chain64 and array8x8 are not on it yet. Its structural Verilog is written by `src/su130/structures/die.py` from the ring generator's netlists, with each ring's instances and inner nets prefixed by the ring's name (`ring_su_inv_1_stage3`, `ring_su_inv_1_ring3`), so that no synthesis maps anything inside the structures. Every transistor on the die is in an su130 cell, and the generator stops with an error when a row cell of the library has no place on the die or when the die has more than 24 signal pins.
 
-The GDS is streamed by `src/su130/stream.py` in klayout.db from the routed DEF, the su130 GDS and the platform GDS. Only the layer map is taken from the platform's KLayout technology file, because this KLayout does not read its purpose suffixes and its LEF paths count from the DEF's folder. The LEF files are given by whole path, the top-level pins are copied from the pin purpose to the drawing purpose, and any reader warning, empty cell or missing via ends the stream with an error. `signoff run` judges the block in its routed check (DRC in Magic and KLayout, and LVS).
+The die's signal pins are listed below. Supplies are VDD and VSS on the met5 straps of the platform's power grid.
+
+| pin | direction | function |
+|---|---|---|
+| ring_enable | input | high runs the selected ring, low holds every ring at rest |
+| ring_select0 to ring_select3 | input | code of the ring to run and observe, ring_select0 the low bit |
+| ring_out | output | divided output of the selected ring (its frequency over 256), driven by an su_clkbuf_4 |
+
+The select codes are listed below. Codes 9 to 15 enable no ring.
+
+| code | ring | code | ring |
+|---|---|---|---|
+| 0 | ring_su_inv_1 | 5 | ring_su_dlrtp_1 |
+| 1 | ring_su_inv_2 | 6 | ring_su_dlclkp_1 |
+| 2 | ring_su_clkbuf_4 | 7 | ring_su_sdlclkp_1 |
+| 3 | ring_su_dlxtp_1 | 8 | ring_su_dlclkp_2 |
+| 4 | ring_su_dlxtn_1 | | |
+
+ring_select is predecoded in two pairs of bits by su_nor2_1 gates on the select bits and their su_inv_1 complements. Each ring's enable is an su_nand2_1 of its two lines followed by an su_nor2_1 with the inverted ring_enable, so it drives RESET_B of the ring's enable stage high only for its own code while ring_enable is high. The output multiplexer is a tree of eight su_mux2_1 on ring_select, with the high bit at the root. The generator evaluates the decode and the tree for all 16 codes and refuses a die in which a code of the table enables another ring or none, brings another ring's output to ring_out, or in which an unused code or a low ring_enable enables a ring. It also refuses a select table in which a code is out of range or names a cell without a ring, two codes reach one ring, or a ring has no code.
+
+The die is placed and routed by OpenROAD with `flow/route.tcl` on the sky130hs platform, using the platform's technology LEF, track, tap and PDN scripts, and its tap and fill cells only. The floorplan is in `flow/su_testdie.mk`, a 110 um by 110 um die with a 100 um by 100 um core at a placement density of 0.6. OpenROAD runs on 2 threads on every machine, because its placement and routing can change with the thread count and the ring descriptions taken from the route are committed. Placement is driven by wirelength only and no timing is run on the die yet. After routing, the script extracts the wires with OpenROAD's `extract_parasitics` and the platform's `rcx_patterns.rules`, and writes `build/die/su_testdie.spef`.
+
+The routed die holds 1,166 instances: 369 su130 cells, 108 `sky130_fd_sc_hs__tapvpwrvgnd_1` and 689 fill cells. `taskset -c 0,1 make die rings wire-check` at commit ab5d90a, from the die's Verilog to the ring descriptions and the wire check, took 78 s on 2 cores, and it wrote the same DEF, SPEF and descriptions as a second route of the same netlist.
+
+The GDS is streamed by `src/su130/stream.py` in klayout.db from the routed DEF, the su130 GDS and the platform GDS. Only the layer map is taken from the platform's KLayout technology file, because this KLayout does not read its purpose suffixes and its LEF paths count from the DEF's folder. The LEF files are given by whole path, the top-level pins are copied from the pin purpose to the drawing purpose, and any reader warning, empty cell or missing via ends the stream with an error. `signoff run` judges the die in its routed check (DRC in Magic and KLayout, and LVS against the generator's netlist).
+
+`make wire-check` (`python -m su130.structures.wires`) compares the extracted capacitance of the ring net with the longest route with a hand figure, its routed length on each layer from the DEF times the platform's capacitance per um for that layer (`setRC.tcl`). It fails when the two differ by more than a factor of 1.5 either way, so a factor of 2 in the extraction or in the reading of its units is caught. At commit ab5d90a the net was ring_su_sdlclkp_1_hi (22.84 um of met1 and 20.68 um of met2), with 6.755 fF by hand and 6.175 fF extracted, a ratio of 0.914.
 
 ## 6 Ring oscillators
 
 `src/su130/structures/ring.py` builds one ring oscillator for each of the nine cells with a signal path. Each loop holds copies of the cell under test and is closed through an su_dlrtp_1 enable stage, whose RESET_B is the ring's `enable` input and whose GATE is tied high, so that a disabled ring rests with every loop net at a known level. An su_conb_1 holds the latches under test transparent and the clock gates enabled (GATE high, GATE_N and SCE low). A loop of cells that do not invert holds one su_inv_1, placed right before D of the enable stage, so that every clock gate sees CLK low while the ring is disabled and its latch loads GATE. The enable stage's output is buffered by an su_inv_1, which clocks a ripple counter of eight stages. Each stage is an su_dlxtn_1 and su_dlxtp_1 pair fed back through an su_inv_1, and the last one drives the ring's `divided` output at the ring frequency over 256.
 
-`make rings` writes each ring's description (`build/rings/ring_CELL.toml`) and its structural Verilog. The description lists the loop stages from the enable stage round to its D input, with the wire capacitance on each stage's output. The descriptions are committed under `rings/`, and sign-off holds them to the rebuilt ones. Until the die is routed every wire is given 0.67 fF, the mean of the 23 chain nets of the routed su_block (0.33 to 1.53 fF from OpenROAD's `extract_parasitics` with the platform's `rcx_patterns.rules`), as each description states.
+`make rings` writes each ring's description (`build/rings/ring_CELL.toml`) from the die's extraction. The description lists the loop stages from the enable stage round to its D input, with the routed capacitance of each stage's output net, then that of the buffer's output net and the largest of the divider's nets, which the bench puts on every divider net that it simulates. The descriptions are committed under `rings/`, and sign-off holds them to the rebuilt ones. The writer stops when a stage's net has no routed capacitance, and the SPEF reader (`src/su130/structures/spef.py`) stops on any line that it cannot place. The routed loop nets carry 0.06 to 2.59 fF. The inverter rings average 0.29 and 0.58 fF a net, under the 0.67 fF that every net was given before the die was routed, and the latch rings, whose cells are wider, 1.2 to 1.25 fF.
 
 Each ring has a command bench in `signoff/su130.toml` (`python -m su130.structures.ring_bench`), which sign-off runs at every corner on its own extracted cell netlists. The bench simulates the loop and the buffer for 24 ns after the enable and judges the last 16 ns. It prints the swing of the least-swinging loop net in percent of the supply, the period between rising mid-rail crossings of the enable stage's output, and the divided frequency, which is the ring frequency over 256 by construction. For ring_su_dlrtp_1, the fastest ring at ff, the bench is given `--divider` and also simulates the first two divider stages (the second as the first's load) for 48 ns, judging the last 32 ns, and prints the first stage's frequency over the ring's. A ring that stops prints its swing alone. A ring that holds clock gates is run twice, with their latches set to 0 (`start0_`) and to 1 (`start1_`) before the enable. The specification rows ask for a swing of at least 80 % at every corner, a tt period between 1 and 3 ns, a divided frequency under 25 MHz at ff, and the first divider stage at half the ring frequency of ring_su_dlrtp_1 at ff.
 
-The rings and their figures are listed below, from `taskset -c 2,3 signoff run signoff/su130.toml --only spec` at commit 4198cca (200 s on 2 cores, the bench output of each ring and corner).
+The rings and their figures are listed below, from the bench output of each ring and corner in `signoff run signoff/su130.toml` at commit ab5d90a, on the routed wires of su_testdie.
 
 | ring | loop after the enable stage | period tt / ss / ff (ns) | divided tt / ss / ff (MHz) | least swing (% of VPWR) |
 |---|---|---|---|---|
-| ring_su_inv_1 | 19 su_inv_1 | 1.96 / 2.92 / 1.47 | 2.00 / 1.34 / 2.66 | 103.6 |
-| ring_su_inv_2 | 23 su_inv_2 | 1.98 / 2.95 / 1.49 | 1.98 / 1.33 / 2.62 | 103.1 |
-| ring_su_clkbuf_4 | 7 su_clkbuf_4, su_inv_1 | 1.88 / 2.82 / 1.39 | 2.08 / 1.38 / 2.80 | 103.4 |
-| ring_su_dlxtp_1 | 4 su_dlxtp_1, su_inv_1 | 1.96 / 3.11 / 1.38 | 1.99 / 1.25 / 2.83 | 103.5 |
-| ring_su_dlxtn_1 | 4 su_dlxtn_1, su_inv_1 | 1.96 / 3.12 / 1.38 | 1.99 / 1.25 / 2.84 | 103.5 |
-| ring_su_dlrtp_1 | 2 su_dlrtp_1, su_inv_1 | 1.80 / 2.86 / 1.26 | 2.17 / 1.36 / 3.10 | 103.7 |
-| ring_su_dlclkp_1 | 7 su_dlclkp_1, su_inv_1 | 2.00 / 3.01 / 1.48 | 1.96 / 1.30 / 2.64 | 103.1 |
-| ring_su_sdlclkp_1 | 7 su_sdlclkp_1, su_inv_1 | 2.03 / 3.08 / 1.50 | 1.92 / 1.27 / 2.60 | 103.4 |
-| ring_su_dlclkp_2 | 7 su_dlclkp_2, su_inv_1 | 1.88 / 2.84 / 1.38 | 2.08 / 1.38 / 2.82 | 103.2 |
+| ring_su_inv_1 | 19 su_inv_1 | 1.87 / 2.80 / 1.40 | 2.09 / 1.39 / 2.79 | 103.6 |
+| ring_su_inv_2 | 23 su_inv_2 | 1.96 / 2.93 / 1.48 | 1.99 / 1.33 / 2.63 | 103.0 |
+| ring_su_clkbuf_4 | 7 su_clkbuf_4, su_inv_1 | 1.87 / 2.81 / 1.39 | 2.08 / 1.39 / 2.82 | 103.5 |
+| ring_su_dlxtp_1 | 4 su_dlxtp_1, su_inv_1 | 2.01 / 3.18 / 1.41 | 1.95 / 1.23 / 2.77 | 103.4 |
+| ring_su_dlxtn_1 | 4 su_dlxtn_1, su_inv_1 | 2.01 / 3.19 / 1.42 | 1.94 / 1.22 / 2.76 | 103.3 |
+| ring_su_dlrtp_1 | 2 su_dlrtp_1, su_inv_1 | 1.81 / 2.88 / 1.27 | 2.15 / 1.36 / 3.08 | 103.8 |
+| ring_su_dlclkp_1 | 7 su_dlclkp_1, su_inv_1 | 2.01 / 3.03 / 1.49 | 1.94 / 1.29 / 2.62 | 103.2 |
+| ring_su_sdlclkp_1 | 7 su_sdlclkp_1, su_inv_1 | 2.10 / 3.17 / 1.55 | 1.86 / 1.23 / 2.52 | 103.2 |
+| ring_su_dlclkp_2 | 7 su_dlclkp_2, su_inv_1 | 1.88 / 2.84 / 1.39 | 2.08 / 1.37 / 2.82 | 103.1 |
 
-The swing exceeds the supply because the loop nets overshoot both rails by a few percent (-0.08 V and 1.92 V at tt in ring_su_inv_1). Each stage's input edge couples into its output through the gate-drain capacitance before the output turns. The clock-gate rings gave the same figures from both latch states. The first divider stage of ring_su_dlrtp_1 toggled at 0.500 of the ring frequency at every corner. With the inverter of ring_su_dlclkp_1 moved to right after the enable stage, the ring never starts from latches at 0 (swing 0 %), which a pytest case keeps.
+Against the estimate of 0.67 fF on every net (`signoff run signoff/su130.toml --only spec` at commit 4198cca), the tt period of ring_su_inv_1 fell from 1.96 to 1.87 ns, and those of the latch and su_sdlclkp_1 rings rose by 0.05 to 0.07 ns.
+
+The swing exceeds the supply because the loop nets overshoot both rails by a few percent (-0.08 V and 1.92 V at tt in ring_su_inv_1). Each stage's input edge couples into its output through the gate-drain capacitance before the output turns. The clock-gate rings gave the same figures from both latch states, within 0.1 ps. The first divider stage of ring_su_dlrtp_1 toggled at 0.500 of the ring frequency at every corner. With the inverter of ring_su_dlclkp_1 moved to right after the enable stage, the ring never starts from latches at 0 (swing 0 %), which a pytest case keeps.
 
 ## 7 Device primitives
 
@@ -190,14 +218,14 @@ The folders follow the flow. The table gives the layout of the repository.
 | `src/su130/` | template, primitives, flexcell canvas, strip builder, finish, LEF writer, GDS streaming, build entry |
 | `src/su130/cells/` | one generator module for each cell family |
 | `src/su130/char/` | ngspice characteriser, Liberty writer, Liberty reader and Verilog writer |
-| `src/su130/structures/` | structural Verilog of the routed block, the ring generator and the ring bench |
+| `src/su130/structures/` | the die and ring generators, the ring bench, the SPEF reader and the routed wire check |
 | `src/su130/studies/` | the kit comparison and its page writer |
-| `flow/` | OpenROAD place-and-route script and each block's floorplan |
+| `flow/` | OpenROAD place, route and extraction script and the die's floorplan |
 | `cells/` | hand-written schematics (`su_*.spice`), never derived from the layout, read by the flexcell generators |
 | `lef/` | committed LEF abstracts, generated by `src/su130/lef.py` |
 | `lib/` | committed Liberty libraries, generated by `src/su130/char` |
 | `verilog/` | committed Verilog models, generated by `src/su130/char/verilog.py` |
-| `rings/` | committed ring descriptions, generated by `src/su130/structures/ring.py` |
+| `rings/` | committed ring descriptions, generated by `src/su130/structures/ring.py` from the routed die |
 | `benches/` | ngspice decks of the specification rows |
 | `signoff/` | sign-off configurations, the specification part and the pending list |
 | `tests/` | pytest tests, `tests/cases/` (own inputs), `tests/fixtures/` (taken from elsewhere), `tests/faults/` (deliberate test bugs) |
