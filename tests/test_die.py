@@ -168,7 +168,8 @@ def test_enable_low_that_still_enables_a_ring_is_caught():
     logic = selection(SELECT)
     logic.add("stuck", "su_nor2_1", A=ENABLE, B="enable_n", Y="stuck")
     instance(logic, "ring_su_inv_1_gate").pins["B"] = "stuck"
-    with pytest.raises(DieError, match=r"ring_enable low still enables \['ring_su_inv_1'\]"):
+    message = r"ring_enable low still enables \['ring_su_inv_1'\] at code 0"
+    with pytest.raises(DieError, match=message):
         check_reach(logic, SELECT)
 
 

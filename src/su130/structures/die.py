@@ -184,39 +184,42 @@ def evaluate(module, levels):
     return values
 
 
-def reached(module, select):
-    """For every code with ring_enable high, the rings enabled and the ring
-    whose output reaches ring_out."""
+def inputs(select, code, on):
+    """Levels of the select logic's inputs for a code, with ring_enable on
+    or off and each ring's divided output standing as its name."""
+    levels = {ENABLE: on, **{select_pin(bit): bool(code >> bit & 1) for bit in range(BITS)}}
+    levels.update({divided(cell): rings.name(cell) for cell in select.values()})
+    return levels
+
+
+def reached(module, select, on=True):
+    """For every code, the rings enabled and the ring whose output reaches
+    ring_out."""
     result = {}
     for code in range(2 ** BITS):
-        levels = {ENABLE: True, **{select_pin(bit): bool(code >> bit & 1) for bit in range(BITS)}}
-        levels.update({divided(cell): rings.name(cell) for cell in select.values()})
-        values = evaluate(module, levels)
-        on = sorted(rings.name(cell) for cell in select.values() if values[enable(cell)])
-        result[code] = (on, values[OUTPUT])
+        values = evaluate(module, inputs(select, code, on))
+        enabled = sorted(rings.name(cell) for cell in select.values() if values[enable(cell)])
+        result[code] = (enabled, values[OUTPUT])
     return result
 
 
 def check_reach(module, select):
     """Each code of the table enables its own ring alone and brings it to
     ring_out, and every other code enables none. ring_enable low enables none."""
-    for code, (on, out) in reached(module, select).items():
+    for code, (enabled, out) in reached(module, select).items():
         if code in select:
             name = rings.name(select[code])
-            if on != [name]:
-                raise DieError(f"{NAME}: select code {code} enables {on or 'no ring'}, "
+            if enabled != [name]:
+                raise DieError(f"{NAME}: select code {code} enables {enabled or 'no ring'}, "
                                f"not {name}")
             if out != name:
                 raise DieError(f"{NAME}: select code {code} brings {out} to {OUTPUT}, "
                                f"not {name}")
-        elif on:
-            raise DieError(f"{NAME}: unused select code {code} enables {on}")
-    levels = {ENABLE: False, **{select_pin(bit): False for bit in range(BITS)}}
-    levels.update({divided(cell): rings.name(cell) for cell in select.values()})
-    values = evaluate(module, levels)
-    on = [rings.name(cell) for cell in select.values() if values[enable(cell)]]
-    if on:
-        raise DieError(f"{NAME}: {ENABLE} low still enables {on}")
+        elif enabled:
+            raise DieError(f"{NAME}: unused select code {code} enables {enabled}")
+    for code, (enabled, _) in reached(module, select, on=False).items():
+        if enabled:
+            raise DieError(f"{NAME}: {ENABLE} low still enables {enabled} at code {code}")
 
 
 # ----------------------------------------------------------------------------
@@ -227,20 +230,15 @@ def place(die, module, prefix, ports):
     """Adds a module's instances to the die, with instance and inner net
     names prefixed and port nets renamed as `ports` gives."""
     for instance in module.instances:
-        pins = {}
-        for pin, net in instance.pins.items():
-            if net is None:
-                pins[pin] = None
-            else:
-                pins[pin] = ports.get(net, f"{prefix}_{net}")
+        pins = {pin: None if net is None else ports.get(net, f"{prefix}_{net}")
+                for pin, net in instance.pins.items()}
         die.add(f"{prefix}_{instance.name}", instance.cell, **pins)
 
 
-def count_pins(module, limit=None):
-    limit = PIN_LIMIT if limit is None else limit
+def count_pins(module):
     pins = len(module.inputs) + len(module.outputs)
-    if pins > limit:
-        raise DieError(f"{module.name}: {pins} signal pins, more than the {limit} "
+    if pins > PIN_LIMIT:
+        raise DieError(f"{module.name}: {pins} signal pins, more than the {PIN_LIMIT} "
                        f"that the die has room for")
     return pins
 

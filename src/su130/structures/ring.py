@@ -10,6 +10,7 @@ from pathlib import Path
 
 from su130.directions import DIRECTIONS
 from su130.structures.netlist import Module, NetlistError
+from su130.structures.spef import SpefError, read_spef
 
 GENERATOR = "src/su130/structures/ring.py"
 
@@ -266,7 +267,7 @@ def routed(ring, caps):
 
     stages = tuple(Stage(stage.cell, cap(loop_net(index)))
                    for index, stage in enumerate(ring.stages))
-    dividers = [cap(net) for net in wires(ring) if net.startswith("div") or net == "divided"]
+    dividers = [cap(net) for net in wires(ring) if net.startswith("div")]
     return Ring(ring.name, ring.cell, ring.divider, ROUTED, cap("tap"), max(dividers), stages)
 
 
@@ -274,7 +275,6 @@ def main(argv):
     if len(argv) != 3:
         print("usage: python -m su130.structures.ring OUT_DIR DIE.spef", file=sys.stderr)
         return 2
-    from su130.structures.spef import SpefError, read_spef
     try:
         caps = read_spef(argv[2])
         designs = [routed(design(cell), caps) for cell in RINGS]
