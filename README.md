@@ -159,7 +159,7 @@ The die's signal pins are listed below. Supplies are VDD and VSS on the met5 str
 | ring_select0 to ring_select3 | input | code of the ring to run and observe, ring_select0 the low bit |
 | ring_out | output | divided output of the selected ring (its frequency over 256), driven by an su_clkbuf_4 |
 
-The select codes are listed below. Codes 9 to 15 enable no ring.
+The select codes are listed below. Codes 9 to 15 enable no ring, and ring_out then holds the level at which the divider of ring_su_dlclkp_2 rests.
 
 | code | ring | code | ring |
 |---|---|---|---|
