@@ -12,7 +12,6 @@ INSTALLED   := $(VENV)/installed
 RUN         := PYTHONPATH=$(CURDIR)/src $(PYTHON)
 SIGNOFF     ?= signoff
 FLOW_HOME   ?= /opt/orfs/flow
-NUM_CORES   ?= $(shell nproc)
 
 CELLS       := su_inv_1 su_dlxtp_1 su_dlxtn_1 su_dlrtp_1 su_dlclkp_1 su_dlclkp_2 su_sdlclkp_1 \
                su_inv_2 su_conb_1 su_nand2_1 su_nor2_1 su_mux2_1 su_clkbuf_4
