@@ -36,7 +36,7 @@ DIE_THREADS := 2
 KIT_EXTRACTED := build/extracted/hd/.done
 
 .PHONY: all gds lef extract char liberty verilog views primitives die rings check signoff \
-        test pending clean kit-comparison kit-check wire-check
+        test pending clean kit-comparison kit-check wire-check ring-study bench-pages bench-check
 
 all: gds lef die rings primitives char verilog
 
@@ -165,11 +165,28 @@ $(RINGS): $(DIE).spef $(STRUCTURE) src/su130/structures/spef.py $(INSTALLED)
 	$(RUN) -m su130.structures.ring build/rings $(DIE).spef
 	touch $@
 
+# The study and the pages read the ring bench output of the last sign-off
+# run, so they follow make signoff.
+BENCHES := build/signoff/su130/spec
+
+# Each ring's period beside the sum of its Liberty arcs round the loop, at
+# tt and ss, timed by OpenSTA on the ring's own netlist.
+ring-study: $(INSTALLED)
+	$(RUN) -m su130.studies.ring_vs_liberty --liberty build/lib --benches $(BENCHES)
+
+# Writes the bench pages of the rings, to be committed after a ring change.
+bench-pages: $(INSTALLED)
+	$(RUN) -m su130.structures.bench_page doc/bench --benches $(BENCHES)
+
+# Holds the committed bench pages to the figures of the last sign-off run.
+bench-check: $(INSTALLED)
+	$(RUN) -m su130.structures.bench_page doc/bench --check --benches $(BENCHES)
+
 # ----------------------------------------------------------------------------
 # checks
 # ----------------------------------------------------------------------------
 
-check: all kit-check wire-check test signoff pending
+check: all kit-check wire-check test signoff ring-study bench-check pending
 
 signoff: all
 	$(SIGNOFF) run signoff/primitives.toml

@@ -2,7 +2,9 @@
 # ring_bench.py  Ring oscillation, period and divided frequency
 # ----------------------------------------------------------------------------
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -25,6 +27,8 @@ LARGEST_NS        = 0.01
 SIMULATED         = 2           # divider stages, the second as the first's load
 MEASURED          = 1           # divider stage whose toggling is printed
 LEAST_EDGES       = 3           # rising crossings for a period
+
+OUTPUT_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 # storage node and its complement in each clock gate's latch
 STATE = {cell: ("mb", "m") for cell in CLOCK_GATES}
@@ -159,6 +163,47 @@ def simulate(ring, header, netlist, supply, folder, divider=False):
                                   supply, 2 ** ring.divider).items():
             result[prefix + key] = value
     return result
+
+
+# ----------------------------------------------------------------------------
+# output
+# ----------------------------------------------------------------------------
+
+def read_output(folder, ring, corner):
+    """Figures that the ring's bench printed at the corner, in the run
+    folders that sign-off leaves (FOLDER/RING/CORNER/command.log)."""
+    log = Path(folder) / ring / corner / "command.log"
+    if not log.is_file():
+        raise BenchError(f"{log}: no bench output of {ring} at {corner}; run signoff run "
+                         f"signoff/su130.toml first")
+    figures = {}
+    for number, line in enumerate(log.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = OUTPUT_LINE.match(line.strip())
+        if not match:
+            raise BenchError(f"{log}:{number}: unparsed line {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{log}:{number}: {match.group(2)!r} is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{log}:{number}: {match.group(1)} is {match.group(2)}")
+        if match.group(1) in figures:
+            raise BenchError(f"{log}:{number}: {match.group(1)} printed twice")
+        figures[match.group(1)] = value
+    return figures
+
+
+def by_start(figures, name):
+    """A figure by start state ("" for a ring run once)."""
+    found = {}
+    for key, value in figures.items():
+        if key == name:
+            found[""] = value
+        elif key.endswith("_" + name) and key.startswith("start"):
+            found[key[:-len(name) - 1]] = value
+    return found
 
 
 def main(argv, environ=os.environ):

@@ -1,0 +1,305 @@
+# ----------------------------------------------------------------------------
+# bench_page.py  Bench pages of the test die's rings
+# ----------------------------------------------------------------------------
+
+import argparse
+import difflib
+import re
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
+
+from su130.char.spice import SimulationError, read_corners
+from su130.structures import die
+from su130.structures.ring import (CLOCK_GATES, ENABLE, INVERTER, RINGS, RingError,
+                                   name, read_description)
+from su130.structures.ring_bench import BenchError, by_start, read_output
+
+GENERATOR = "src/su130/structures/bench_page.py"
+COMMAND   = "signoff run signoff/su130.toml"
+RUN_LINE  = re.compile(r"at commit (\S+)\.")
+STARTS    = {"start0": "set to 0", "start1": "set to 1"}
+
+
+class PageError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# text
+# ----------------------------------------------------------------------------
+
+def table(heading, rows):
+    """reStructuredText simple table."""
+    rows = [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(text) for text in column) for column in zip(heading, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(heading, widths)).rstrip(),
+             rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
+              for row in rows]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def title(text, mark, over=False):
+    rule = mark * len(text)
+    return f"{rule}\n{text}\n{rule}" if over else f"{text}\n{rule}"
+
+
+def paragraph(text):
+    return textwrap.fill(text, 79, break_long_words=False, break_on_hyphens=False)
+
+
+def steps(items):
+    lines = []
+    for number, item in enumerate(items, 1):
+        filled = textwrap.fill(item, 79, initial_indent=f"{number}. ", subsequent_indent="   ",
+                               break_long_words=False, break_on_hyphens=False)
+        lines.append(filled)
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# figures
+# ----------------------------------------------------------------------------
+
+def code(cell):
+    for value, selected in die.SELECT.items():
+        if selected == cell:
+            return value
+    raise PageError(f"{name(cell)} has no select code on {die.NAME}")
+
+
+def figures(benches, ring, corners):
+    """Period and divided frequency of each start state at each corner, and
+    the first divider stage's frequency over the ring's where it was simulated."""
+    found, ratios = {}, {}
+    for corner in corners:
+        try:
+            output = read_output(benches, ring.name, corner.name)
+        except BenchError as error:
+            raise PageError(str(error)) from None
+        periods = by_start(output, "period_ns")
+        divided = by_start(output, "divided_mhz")
+        if not periods or set(periods) != set(divided):
+            raise PageError(f"{ring.name} at {corner.name}: the bench printed no period and "
+                            f"divided frequency for every start state, so the ring did not run")
+        found[corner.name] = {start: (periods[start], divided[start]) for start in periods}
+        if "divider_ratio" in output:
+            ratios[corner.name] = output["divider_ratio"]
+    starts = {tuple(sorted(entry)) for entry in found.values()}
+    if len(starts) != 1:
+        raise PageError(f"{ring.name}: the start states differ between corners")
+    if ratios and len(ratios) != len(corners):
+        raise PageError(f"{ring.name}: the first divider stage was simulated at some corners "
+                        f"only")
+    return found, ratios
+
+
+# ----------------------------------------------------------------------------
+# page
+# ----------------------------------------------------------------------------
+
+def pins_section(ring):
+    value = code(ring.cell)
+    rows = [("VDD", "supply", "the corner's supply (1.80 V typical)"),
+            ("VSS", "ground", "0 V"),
+            (die.ENABLE, "input", "high")]
+    for bit in range(die.BITS):
+        level = "high" if value >> bit & 1 else "low"
+        rows.append((die.select_pin(bit), "input", level))
+    rows.append((die.OUTPUT, "output", f"the ring frequency over {2 ** ring.divider}"))
+    return "\n\n".join([
+        title("1 Pins", "="),
+        paragraph(f"The pins of {die.NAME} that {ring.name} uses are listed below, with the "
+                  f"level that each must hold while the ring runs. ring_select0 is the low bit "
+                  f"of code {value}. The die's other pins are not used by this ring."),
+        table(("pin", "direction", "level while the ring runs"), rows)])
+
+
+def power_up_section(ring):
+    value = code(ring.cell)
+    bits = list(reversed(range(die.BITS)))
+    pins = ", ".join(die.select_pin(bit) for bit in bits[:-1]) + f" and {die.select_pin(bits[-1])}"
+    levels = ", ".join("high" if value >> bit & 1 else "low" for bit in bits[:-1])
+    levels += f" and {'high' if value >> bits[-1] & 1 else 'low'}"
+    items = [
+        f"Hold {die.ENABLE} low and apply VDD. While {die.ENABLE} is low, the "
+        f"{ENABLE} enable stage of every ring holds its output low and no ring runs.",
+        f"Set {pins} {levels} (code {value}).",
+        f"Raise {die.ENABLE}. The ring starts, and {die.OUTPUT} toggles at the frequency of "
+        f"section 3.",
+        f"Lower {die.ENABLE} before another code is set. The ring stops, and {die.OUTPUT} "
+        f"holds its last level.",
+    ]
+    notes = [f"The counter has no reset, so the level of {die.OUTPUT} at power-up and the "
+             f"phase of its first edge are unknown. Its last stage is a toggle flip-flop, so "
+             f"{die.OUTPUT} is a square wave."]
+    if ring.cell in CLOCK_GATES:
+        notes.append(f"While {die.ENABLE} is low, the loop holds CLK of every {ring.cell} low, "
+                     f"so each clock gate's latch is open and loads its tied-high GATE. The "
+                     f"ring then starts from either latch state.")
+    return "\n\n".join([title("2 Power-up sequence", "="), steps(items)]
+                       + [paragraph(note) for note in notes])
+
+
+def frequency_section(ring, corners, found, ratios):
+    starts = sorted(next(iter(found.values())))
+    heading = ["corner", "VDD (V)", "temperature (C)"]
+    if starts != [""]:
+        heading.append("clock gate latches")
+    heading += ["ring period (ns)", "ring frequency (MHz)", f"{die.OUTPUT} (MHz)"]
+    rows = []
+    for corner in corners:
+        for start in starts:
+            period, divided = found[corner.name][start]
+            row = [corner.name, f"{corner.vdd:.2f}", f"{corner.temp:g}"]
+            if start:
+                row.append(STARTS[start])
+            rows.append(row + [f"{period:.3f}", f"{1e3 / period:.1f}", f"{divided:.3f}"])
+
+    parts = [
+        title("3 Expected frequencies", "="),
+        paragraph(f"The figures below come from the ring bench {ring.name} of ``{COMMAND}``, "
+                  f"which simulates the loop and the divider's buffer in ngspice on the "
+                  f"extracted su130 cells, with the routed wire capacitance of {die.NAME} "
+                  f"(rings/{ring.name}.toml), at each corner of the kit's models. The "
+                  f"frequency of {die.OUTPUT} is the ring frequency over {2 ** ring.divider}."),
+        table(heading, rows),
+    ]
+    if starts != [""]:
+        parts.append(paragraph(f"The bench runs the ring twice, with the latches of the clock "
+                               f"gates set to 0 and to 1 before the enable rises."))
+    if ratios:
+        shares = ", ".join(f"{ratios[corner.name]:.3f}" for corner in corners[:-1])
+        names = ", ".join(corner.name for corner in corners[:-1])
+        parts.append(paragraph(f"The bench of this ring also simulates the first two divider "
+                               f"stages, the second as the first's load. The first stage "
+                               f"toggled at {shares} and {ratios[corners[-1].name]:.3f} of the "
+                               f"ring frequency at {names} and {corners[-1].name}."))
+    parts.append(paragraph(f"A frequency f measured at {die.OUTPUT} gives a ring period of "
+                           f"1 / ({2 ** ring.divider} f). The multiplexer tree and the "
+                           f"su_clkbuf_4 between the divider and {die.OUTPUT} do not change "
+                           f"the frequency and are not simulated, nor is the load outside the "
+                           f"die. These are simulated figures at the kit's model corners, and "
+                           f"they make no promise about silicon."))
+    return "\n\n".join(parts)
+
+
+def run_section(commit):
+    return "\n\n".join([
+        title("4 Run", "="),
+        paragraph(f"This page was written by ``make bench-pages`` from the output of "
+                  f"``{COMMAND}`` at commit {commit}. ``make bench-check`` writes it again "
+                  f"from the run of every CI build and fails where it differs from this page, "
+                  f"except in the commit.")])
+
+
+def page(ring, corners, found, ratios, commit):
+    count = sum(stage.cell == ring.cell for stage in ring.stages[1:])
+    others = [stage.cell for stage in ring.stages[1:] if stage.cell != ring.cell]
+    if others not in ([], [INVERTER]):
+        raise PageError(f"{ring.name}: loop cells {others} besides {ring.cell} and one {INVERTER}")
+    inverter = f" and one {INVERTER}" if others else ""
+    header = "\n".join([
+        ".. " + "-" * 76,
+        f".. {ring.name}.rst  Bench page of {ring.name} on {die.NAME}",
+        ".. " + "-" * 76,
+        f".. Generated by {GENERATOR} (make bench-pages);",
+        ".. do not edit."])
+    intro = paragraph(
+        f"{ring.name} is the ring oscillator of {die.NAME} that measures the delay of "
+        f"{ring.cell}. Its loop holds {count} {ring.cell}{inverter}, closed through an "
+        f"{ENABLE} enable stage, and a ripple counter of {ring.divider} stages brings its "
+        f"frequency over {2 ** ring.divider} to {die.OUTPUT} while ring_select holds code "
+        f"{code(ring.cell)} and {die.ENABLE} is high.")
+    parts = [header, title(f"{ring.name} on {die.NAME}", "=", over=True), intro,
+             pins_section(ring), power_up_section(ring), frequency_section(ring, corners, found, ratios),
+             run_section(commit)]
+    return "\n\n\n".join(parts) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# pages
+# ----------------------------------------------------------------------------
+
+def corners_of(limits):
+    try:
+        return read_corners(limits)
+    except SimulationError as error:
+        raise PageError(str(error)) from None
+
+
+def ring_page(cell, rings, benches, corners, commit):
+    try:
+        ring = read_description(Path(rings) / f"{name(cell)}.toml")
+    except RingError as error:
+        raise PageError(str(error)) from None
+    found, ratios = figures(benches, ring, corners)
+    return page(ring, corners, found, ratios, commit)
+
+
+def committed_commit(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PageError(f"{path}: no committed bench page, run make bench-pages")
+    found = RUN_LINE.findall(" ".join(path.read_text().split()))
+    if len(found) != 1:
+        raise PageError(f"{path}: no single commit in its run section")
+    return found[0]
+
+
+def head():
+    run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise PageError("git names no commit for the run section")
+    return run.stdout.strip()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m su130.structures.bench_page")
+    parser.add_argument("folder", help="folder of the pages to write, or to check with --check")
+    parser.add_argument("--check", action="store_true",
+                        help="hold the committed pages to pages written from this run")
+    parser.add_argument("--rings", default="rings")
+    parser.add_argument("--benches", default="build/signoff/su130/spec",
+                        help="folder of the sign-off run's ring bench output")
+    parser.add_argument("--limits", default="signoff/su130.limits.toml")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+
+    try:
+        corners = corners_of(args.limits)
+        if not args.check:
+            commit = head()
+            folder.mkdir(parents=True, exist_ok=True)
+            for cell in RINGS:
+                text = ring_page(cell, args.rings, args.benches, corners, commit)
+                (folder / f"{name(cell)}.rst").write_text(text)
+            print(f"{len(RINGS)} bench pages written to {folder}")
+            return 0
+
+        differences = 0
+        for cell in RINGS:
+            path = folder / f"{name(cell)}.rst"
+            text = ring_page(cell, args.rings, args.benches, corners, committed_commit(path))
+            if text != path.read_text():
+                differences += 1
+                sys.stdout.writelines(difflib.unified_diff(
+                    path.read_text().splitlines(True), text.splitlines(True),
+                    str(path), "rebuilt"))
+    except PageError as error:
+        print(f"bench_page: {error}", file=sys.stderr)
+        return 1
+    if differences:
+        print(f"{differences} bench pages differ from this run: run make bench-pages and "
+              f"commit them")
+        return 1
+    print(f"{len(RINGS)} bench pages agree with this run")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,156 @@
+# ----------------------------------------------------------------------------
+# test_bench_page.py  Ring bench pages and their check
+# ----------------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from su130.structures import bench_page
+from su130.structures.bench_page import (PageError, committed_commit, corners_of, figures,
+                                         ring_page)
+from su130.structures.ring import read_description
+
+CASES  = Path("tests/cases/bench_page")
+LIMITS = "signoff/su130.limits.toml"
+CORNERS = corners_of(LIMITS)
+
+
+@pytest.fixture
+def benches(tmp_path):
+    folder = tmp_path / "bench"
+    shutil.copytree(CASES / "bench", folder)
+    return folder
+
+
+def log(folder, ring, corner):
+    return folder / ring / corner / "command.log"
+
+
+# ----------------------------------------------------------------------------
+# figures
+# ----------------------------------------------------------------------------
+
+def test_one_start_and_divider_share():
+    found, ratios = figures(CASES / "bench", read_description("rings/ring_su_dlrtp_1.toml"),
+                            CORNERS)
+    assert found["tt_025C_1v80"] == {"": (1.81319, 2.15436)}
+    assert ratios == {"tt_025C_1v80": 0.499999, "ss_100C_1v60": 0.5, "ff_n40C_1v95": 0.5}
+
+
+def test_both_start_states():
+    found, ratios = figures(CASES / "bench", read_description("rings/ring_su_dlclkp_1.toml"),
+                            CORNERS)
+    assert set(found["ss_100C_1v60"]) == {"start0", "start1"}
+    assert ratios == {}
+
+
+def test_stopped_ring_fails(benches):
+    log(benches, "ring_su_dlrtp_1", "ss_100C_1v60").write_text("swing_pct = 0.5\n")
+    with pytest.raises(PageError, match="did not run"):
+        figures(benches, read_description("rings/ring_su_dlrtp_1.toml"), CORNERS)
+
+
+def test_missing_corner_fails(benches):
+    log(benches, "ring_su_dlrtp_1", "ff_n40C_1v95").unlink()
+    with pytest.raises(PageError, match="no bench output of ring_su_dlrtp_1 at ff_n40C_1v95"):
+        figures(benches, read_description("rings/ring_su_dlrtp_1.toml"), CORNERS)
+
+
+def test_garbled_figure_fails(benches):
+    path = log(benches, "ring_su_dlrtp_1", "tt_025C_1v80")
+    path.write_text(path.read_text().replace("1.81319", "1.81.319"))
+    with pytest.raises(PageError, match="'1.81.319' is not a number"):
+        figures(benches, read_description("rings/ring_su_dlrtp_1.toml"), CORNERS)
+
+
+def test_start_states_that_differ_between_corners_fail(benches):
+    path = log(benches, "ring_su_dlclkp_1", "ff_n40C_1v95")
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("start1")) + "\n")
+    with pytest.raises(PageError, match="start states differ"):
+        figures(benches, read_description("rings/ring_su_dlclkp_1.toml"), CORNERS)
+
+
+def test_divider_share_at_some_corners_fails(benches):
+    path = log(benches, "ring_su_dlrtp_1", "ss_100C_1v60")
+    path.write_text(path.read_text().replace("divider_ratio = 0.5\n", ""))
+    with pytest.raises(PageError, match="some corners only"):
+        figures(benches, read_description("rings/ring_su_dlrtp_1.toml"), CORNERS)
+
+
+# ----------------------------------------------------------------------------
+# page
+# ----------------------------------------------------------------------------
+
+def test_page_levels_and_figures(tmp_path):
+    text = ring_page("su_dlrtp_1", "rings", CASES / "bench", CORNERS, "abc1234")
+    assert "ring_select3, ring_select2, ring_select1 and ring_select0 low, high, low" in text
+    assert "ring_select0  input      high" in text
+    assert "1.813             551.5                 2.154" in text
+    assert "at commit abc1234." in text
+    path = tmp_path / "ring_su_dlrtp_1.rst"
+    path.write_text(text)
+    assert committed_commit(path) == "abc1234"
+
+
+def test_clock_gate_page_has_a_row_for_each_start():
+    text = ring_page("su_dlclkp_1", "rings", CASES / "bench", CORNERS, "abc1234")
+    rows = [line for line in text.splitlines() if line.startswith(("tt_", "ss_", "ff_"))]
+    assert [row.split("  ")[0] for row in rows] == ["tt_025C_1v80"] * 2 + ["ss_100C_1v60"] * 2 \
+        + ["ff_n40C_1v95"] * 2
+    assert sum("set to 0" in row for row in rows) == 3
+    assert "loads its tied-high GATE" in text
+
+
+def test_page_without_a_run_section_fails(tmp_path):
+    path = tmp_path / "ring_su_dlrtp_1.rst"
+    path.write_text("no run here\n")
+    with pytest.raises(PageError, match="no single commit"):
+        committed_commit(path)
+
+
+def test_missing_page_fails(tmp_path):
+    with pytest.raises(PageError, match="no committed bench page"):
+        committed_commit(tmp_path / "ring_su_dlrtp_1.rst")
+
+
+# ----------------------------------------------------------------------------
+# check
+# ----------------------------------------------------------------------------
+
+def check(folder, benches):
+    return bench_page.main([str(folder), "--check", "--benches", str(benches)])
+
+
+def write_pages(folder, benches, monkeypatch):
+    monkeypatch.setattr(bench_page, "head", lambda: "abc1234")
+    folder.mkdir()
+    for cell in ("su_dlrtp_1", "su_dlclkp_1"):
+        text = ring_page(cell, "rings", benches, CORNERS, "abc1234")
+        (folder / f"ring_{cell}.rst").write_text(text)
+
+
+def test_check_of_two_rings(tmp_path, benches, monkeypatch):
+    pages = tmp_path / "pages"
+    write_pages(pages, benches, monkeypatch)
+    monkeypatch.setattr(bench_page, "RINGS", {"su_dlrtp_1": 2, "su_dlclkp_1": 7})
+    assert check(pages, benches) == 0
+
+
+def test_check_fails_on_a_changed_figure(tmp_path, benches, monkeypatch, capsys):
+    pages = tmp_path / "pages"
+    write_pages(pages, benches, monkeypatch)
+    monkeypatch.setattr(bench_page, "RINGS", {"su_dlrtp_1": 2, "su_dlclkp_1": 7})
+    path = log(benches, "ring_su_dlrtp_1", "tt_025C_1v80")
+    path.write_text(path.read_text().replace("1.81319", "1.81419"))
+    assert check(pages, benches) == 1
+    assert "+tt_025C_1v80  1.80     25               1.814" in capsys.readouterr().out
+
+
+def test_check_fails_without_bench_output(tmp_path, benches, monkeypatch):
+    pages = tmp_path / "pages"
+    write_pages(pages, benches, monkeypatch)
+    monkeypatch.setattr(bench_page, "RINGS", {"su_dlrtp_1": 2, "su_inv_1": 19})
+    assert check(pages, benches) == 1
