@@ -22,9 +22,10 @@ their characterisation with Liberty at three corners and Verilog models are
 built, and so is the comparison of every cell with the kit's hs and hd cells.
 The nine rings are routed on the test die su_testdie with their select decode
 and output multiplexer, and simulated at every corner with the die's routed
-wire capacitance. chain64, the array, the die's timing, some faults, the
-second extractor and the ring study are not built, and each of them stands in
-``signoff/pending`` until it is.
+wire capacitance, and each ring's period is compared with the sum of its
+Liberty arcs. chain64, the array, the die's timing, some faults and the second
+extractor are not built, and each of them stands in ``signoff/pending`` until
+it is.
 A row whose test belongs to one of these parts names the part that will carry
 it.
 
@@ -168,9 +169,9 @@ Findings) are listed below with the fix taken into revision 2.
      - Each loop contains su130 cells only, its output is buffered by an su130
        stage, and OpenSTA times each ring's own netlist.
      - The ring netlists, whose loops hold su130 cells only and whose enable
-       stage output is buffered by an su_inv_1 (``tests/test_ring.py``). The
-       ring study at tt and ss, which times each ring's own netlist in
-       OpenSTA, is not built yet and is listed in ``signoff/pending``.
+       stage output is buffered by an su_inv_1 (``tests/test_ring.py``), and
+       the ring study (``make ring-study``), which times each ring's own
+       netlist in OpenSTA on the su130 Liberty at tt and ss.
    * - DR-11
      - Simulating the divide-by-256 counter costs about 11 min for each ring
        and corner, about 5 CPU-hours in all.
@@ -189,8 +190,11 @@ Findings) are listed below with the fix taken into revision 2.
      - low
      - The OpenSTA sum is checked once against a hand sum of the Liberty table
        values.
-     - A test of the ring study. The studies are not built yet and are listed
-       in ``signoff/pending``.
+     - ``test_opensta_sum_matches_a_hand_sum`` in
+       ``tests/test_ring_vs_liberty.py``, which holds each of the four parts
+       of the OpenSTA sum of ring_su_dlxtp_1 at tt to a hand sum of the
+       table values within 1 %. The study also refuses a path that does not
+       pass every loop pin in order.
    * - DR-13
      - The kit comparison was to measure hs cells by the same bench, but
        ``signoff extract`` needs a schematic and there is none for hs.

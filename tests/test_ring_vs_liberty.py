@@ -45,7 +45,7 @@ def test_difference_sign_follows_the_sum():
 
 
 @pytest.mark.parametrize("period, total", [(0.0, 1.0), (-2.0, 1.0), (2.0, 0.0),
-                                           (2.0, float("nan"))])
+                                           (2.0, float("nan")), (float("inf"), 2.0)])
 def test_no_comparison_without_figures(period, total):
     with pytest.raises(StudyError, match="no comparison"):
         difference(period, total)

@@ -15,6 +15,7 @@ from su130.structures import die
 from su130.structures.ring import (CLOCK_GATES, ENABLE, INVERTER, RINGS, RingError,
                                    name, read_description)
 from su130.structures.ring_bench import BenchError, by_start, read_output
+from su130.studies.kit_page import PageError, table
 
 GENERATOR = "src/su130/structures/bench_page.py"
 COMMAND   = "signoff run signoff/su130.toml"
@@ -22,26 +23,9 @@ RUN_LINE  = re.compile(r"at commit (\S+)\.")
 STARTS    = {"start0": "set to 0", "start1": "set to 1"}
 
 
-class PageError(Exception):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # text
 # ----------------------------------------------------------------------------
-
-def table(heading, rows):
-    """reStructuredText simple table."""
-    rows = [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(text) for text in column) for column in zip(heading, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(heading, widths)).rstrip(),
-             rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
-              for row in rows]
-    lines.append(rule)
-    return "\n".join(lines)
-
 
 def title(text, mark, over=False):
     rule = mark * len(text)
@@ -102,9 +86,10 @@ def figures(benches, ring, corners):
 # page
 # ----------------------------------------------------------------------------
 
-def pins_section(ring):
+def pins_section(ring, corners):
     value = code(ring.cell)
-    rows = [("VDD", "supply", "the corner's supply (1.80 V typical)"),
+    supply = f"the corner's supply ({corners[0].vdd:.2f} V at {corners[0].name})"
+    rows = [("VDD", "supply", supply),
             ("VSS", "ground", "0 V"),
             (die.ENABLE, "input", "high")]
     for bit in range(die.BITS):
@@ -216,7 +201,8 @@ def page(ring, corners, found, ratios, commit):
         f"frequency over {2 ** ring.divider} to {die.OUTPUT} while ring_select holds code "
         f"{code(ring.cell)} and {die.ENABLE} is high.")
     parts = [header, title(f"{ring.name} on {die.NAME}", "=", over=True), intro,
-             pins_section(ring), power_up_section(ring), frequency_section(ring, corners, found, ratios),
+             pins_section(ring, corners), power_up_section(ring),
+             frequency_section(ring, corners, found, ratios),
              run_section(commit)]
     return "\n\n\n".join(parts) + "\n"
 

@@ -23,7 +23,7 @@ PENDING   = "study:ring_vs_liberty"
 # The loop is opened at D to Q of the enable stage. Its two delays come from
 # OpenSTA's delay calculator, and the rest of the loop is one path from the
 # enable stage's Q back to its D.
-OPENED    = ("D", "Q")
+OPENED    = ROLES[ENABLE][:2]
 SECTIONS  = ("rise", "fall", "dcalc")
 
 CELL_GROUP = re.compile(r'^\s*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', re.M)
@@ -70,7 +70,7 @@ class Result:
 
 def difference(period_ns, sum_ns):
     """Liberty sum less the extracted period, in percent of the period."""
-    if not period_ns > 0 or not math.isfinite(sum_ns) or sum_ns <= 0:
+    if not all(math.isfinite(value) and value > 0 for value in (period_ns, sum_ns)):
         raise StudyError(f"no comparison of a {period_ns!r} ns period with a {sum_ns!r} ns sum")
     return 100.0 * (sum_ns - period_ns) / period_ns
 
@@ -122,11 +122,11 @@ def liberty_cells(liberty):
 def loop_pins(ring):
     """Pins of the path from the enable stage's Q round to its D."""
     count = len(ring.stages)
-    pins = [f"stage0/{ROLES[ENABLE][1]}"]
+    pins = [f"stage0/{OPENED[1]}"]
     for index in range(1, count):
         through, output, _ = ROLES[ring.stages[index].cell]
         pins += [f"stage{index}/{through}", f"stage{index}/{output}"]
-    pins.append(f"stage0/{ROLES[ENABLE][0]}")
+    pins.append(f"stage0/{OPENED[0]}")
     return pins
 
 
@@ -313,8 +313,8 @@ def check_pending(results, listed):
 # ----------------------------------------------------------------------------
 
 def table(results):
-    lines = ["| ring | corner | extracted period (ns) | Liberty sum (ns) | difference | within 10 % |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| ring | corner | extracted period (ns) | Liberty sum (ns) | difference | "
+             f"within {LIMIT_PCT:g} % |", "|---|---|---|---|---|---|"]
     for result in results:
         start = f" ({result.start})" if result.start else ""
         lines.append(f"| {result.ring} | {result.corner} | {result.period_ns:.3f}{start} | "

@@ -15,18 +15,20 @@ The project needs the tools below on the machine. None of them is installed by t
 | `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, goals, faults) |
 | Magic, Netgen, KLayout, ngspice | run by `signoff` |
 | OpenROAD (`openroad`) | places and routes the block in hs rows |
+| OpenSTA (`sta`) | times each ring's loop on the su130 Liberty in the ring study |
 | Icarus Verilog (`iverilog`), Yosys (`yosys`) | run by the tests of the Verilog models |
 | sky130A under `$PDK_ROOT` | device models, DRC decks, the layer table |
 | OpenROAD-flow-scripts under `$FLOW_HOME` | the sky130hs platform (technology LEF, merged LEF, GDS, track, tap and PDN scripts, layer map) |
 | Python 3.11 | the generators, in a virtual environment made by `make` |
 
-Two commands cover normal use.
+The commands below cover normal use.
 
 | command | result |
 |---|---|
 | `make` | makes `.venv`, then builds every cell's GDS (`build/gds`), its LEF (`build/lef`), the routed test die with its parasitics (`build/die`), the primitive test inverter (`build/primitives`), the extracted netlists (`build/extracted`), the Liberty at three corners (`build/lib`), the Verilog models (`build/verilog`) and the ring descriptions with the die's routed wires (`build/rings`) |
-| `make check` | builds, writes the kit comparison again under `build/kit_comparison` and holds `doc/kit_comparison.rst` to it, checks one routed net's capacitance against its length (`make wire-check`), runs pytest, then `signoff run` on `signoff/primitives.toml` and `signoff/su130.toml`, and prints `signoff/pending` |
+| `make check` | builds, writes the kit comparison again under `build/kit_comparison` and holds `doc/kit_comparison.rst` to it, checks one routed net's capacitance against its length (`make wire-check`), runs pytest, then `signoff run` on `signoff/primitives.toml` and `signoff/su130.toml`, then the ring study (`make ring-study`) and the check of the bench pages (`make bench-check`) on that run's ring bench output, and prints `signoff/pending` |
 | `make kit-comparison` | writes `doc/kit_comparison.rst` from the rebuilt cells, to be committed after a cell or bench change |
+| `make bench-pages` | writes the ring bench pages under `doc/bench/` from the last sign-off run, to be committed after a ring change |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the library is not signed off while any row remains there. After a layout or characterisation change, `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the ring descriptions into `rings/`, which sign-off compares with the rebuilt views.
 
@@ -205,6 +207,32 @@ Against the estimate of 0.67 fF on every net (`signoff run signoff/su130.toml --
 
 The swing exceeds the supply because the loop nets overshoot both rails by a few percent (-0.08 V and 1.92 V at tt in ring_su_inv_1). Each stage's input edge couples into its output through the gate-drain capacitance before the output turns. The clock-gate rings gave the same figures from both latch states, within 0.1 ps. The first divider stage of ring_su_dlrtp_1 toggled at 0.500 of the ring frequency at every corner. With the inverter of ring_su_dlclkp_1 moved to right after the enable stage, the ring never starts from latches at 0 (swing 0 %), which a pytest case keeps.
 
+### 6.1 Periods against the Liberty
+
+`make ring-study` (`python -m su130.studies.ring_vs_liberty`) compares each ring's period at tt and ss with the sum of its Liberty arcs round the loop. OpenSTA reads the ring's own netlist and the rebuilt su130 Liberty of the corner, and puts each net's routed wire capacitance from the ring description on it as a load. The loop is opened at D to Q of the enable stage, whose Q is made a startpoint. The sum is the arrival at the enable stage's D of the path that leaves its Q rising, plus that of the path that leaves it falling, plus the two delays of the opened arc, which OpenSTA's delay calculator gives at the slews that reach D. Every stage is so counted once on each edge, which makes one period. The extracted period is the one that the ring's bench printed in the last `signoff run signoff/su130.toml` (its output under `build/signoff/su130/spec/`). For a ring run from both latch states, the one further from the sum is taken.
+
+A ring agrees when its sum lies within 10 % of its extracted period. A ring that misses at tt or ss is listed in `signoff/pending` as `study:ring_vs_liberty:RING`, with both figures. The study does not fail for a miss, but it fails when that list and its result disagree either way, and when a ring cannot be timed: a missing OpenSTA, Liberty, cell or bench output, any OpenSTA error or warning, a path that does not pass every loop pin in order, or a ring whose bench printed no period. A clock placed on a latch's D input can drop that latch's D to Q delay from an OpenSTA path, so a test holds the OpenSTA sum of ring_su_dlxtp_1 at tt to a hand sum of the Liberty table values, with each stage's slew carried round the loop until it settles. Each of the four parts of the two sums agrees within 0.02 %, against the test's limit of 1 %.
+
+The figures are listed below, from `make ring-study` after `signoff run signoff/su130.toml` at commit 55df569. Every ring agrees at both corners, so `signoff/pending` holds no row of the study. The Liberty sum lies below the extracted period in every case, by 0.2 to 3.7 %, and the rings of su_sdlclkp_1 and su_dlclkp_2 differ most (3.3 to 3.7 %).
+
+| ring | tt period (ns) | tt Liberty sum (ns) | tt difference | ss period (ns) | ss Liberty sum (ns) | ss difference |
+|---|---|---|---|---|---|---|
+| ring_su_inv_1 | 1.871 | 1.851 | -1.1 % | 2.801 | 2.721 | -2.8 % |
+| ring_su_inv_2 | 1.965 | 1.949 | -0.8 % | 2.929 | 2.852 | -2.6 % |
+| ring_su_clkbuf_4 | 1.874 | 1.842 | -1.7 % | 2.814 | 2.754 | -2.1 % |
+| ring_su_dlxtp_1 | 2.008 | 1.997 | -0.5 % | 3.181 | 3.162 | -0.6 % |
+| ring_su_dlxtn_1 | 2.014 | 2.002 | -0.6 % | 3.192 | 3.171 | -0.6 % |
+| ring_su_dlrtp_1 | 1.813 | 1.809 | -0.2 % | 2.882 | 2.875 | -0.2 % |
+| ring_su_dlclkp_1 | 2.013 (start0) | 1.989 | -1.2 % | 3.033 (start0) | 3.001 | -1.1 % |
+| ring_su_sdlclkp_1 | 2.096 (start0) | 2.024 | -3.5 % | 3.174 (start0) | 3.058 | -3.7 % |
+| ring_su_dlclkp_2 | 1.878 (start1) | 1.814 | -3.4 % | 2.842 (start0) | 2.747 | -3.3 % |
+
+Where a period names a start state, it is that of the clock gates' latches set to 0 (start0) or to 1 (start1) before the enable.
+
+### 6.2 Bench pages
+
+Each ring has a bench page in `doc/bench/` (`ring_CELL.rst`), which gives its die pins and their levels, the power-up sequence and the expected frequency at ring_out at every corner. `make bench-pages` (`python -m su130.structures.bench_page`) writes them from the ring bench output of the last sign-off run and names that run's commit. `make bench-check`, which `make check` runs, writes them again from the sign-off run of the same build and fails where any figure differs. The pages make no promise about silicon.
+
 ## 7 Device primitives
 
 `src/su130/primitives.py` holds the nfet, pfet, tap and pin primitives of the reference document "KLayout LVS Setup with Sky130 PDK" (sections NMosfet, PMosfet, Tap and Pin), as PDKMaster objects on c4m-pdk-sky130. The least W is 0.42 um for both devices, because the combined ngspice models start there although the DRC deck takes 0.36 um, and the least L is 0.15 um. The document's CMOS inverter, built from the primitives alone, is signed off by `signoff/primitives.toml` with a switching-threshold bench (`benches/prim_inverter_dc.sp`).
@@ -218,8 +246,8 @@ The folders follow the flow. The table gives the layout of the repository.
 | `src/su130/` | template, primitives, flexcell canvas, strip builder, finish, LEF writer, GDS streaming, build entry |
 | `src/su130/cells/` | one generator module for each cell family |
 | `src/su130/char/` | ngspice characteriser, Liberty writer, Liberty reader and Verilog writer |
-| `src/su130/structures/` | the die and ring generators, the ring bench, the SPEF reader and the routed wire check |
-| `src/su130/studies/` | the kit comparison and its page writer |
+| `src/su130/structures/` | the die and ring generators, the ring bench and its bench page writer, the SPEF reader and the routed wire check |
+| `src/su130/studies/` | the kit comparison and its page writer, and the ring study |
 | `flow/` | OpenROAD place, route and extraction script and the die's floorplan |
 | `cells/` | hand-written schematics (`su_*.spice`), never derived from the layout, read by the flexcell generators |
 | `lef/` | committed LEF abstracts, generated by `src/su130/lef.py` |
@@ -229,6 +257,6 @@ The folders follow the flow. The table gives the layout of the repository.
 | `benches/` | ngspice decks of the specification rows |
 | `signoff/` | sign-off configurations, the specification part and the pending list |
 | `tests/` | pytest tests, `tests/cases/` (own inputs), `tests/fixtures/` (taken from elsewhere), `tests/faults/` (deliberate test bugs) |
-| `doc/` | the design review table, the characterisation report and the kit comparison page (generated) |
+| `doc/` | the design review table, the characterisation report, the kit comparison page (generated) and the bench pages of the rings (`doc/bench/`, generated) |
 
 GDS, DEF, SPEF, ODB, extracted netlists, waveforms and logs are never committed.
