@@ -26,8 +26,10 @@ TYPICAL     := build/lib/su130__tt_025C_1v80.lib
 VERILOG     := $(CELLS:%=build/verilog/%.v)
 
 DIE         := build/die/su_testdie
-STRUCTURE   := $(addprefix src/su130/structures/,die.py ring.py netlist.py) src/su130/directions.py
+STRUCTURE   := $(addprefix src/su130/structures/,die.py ring.py chain.py netlist.py) \
+               src/su130/directions.py
 RINGS       := build/rings/.done
+CHAINS      := build/chains/.done
 
 # OpenROAD places and routes the die on a fixed thread count, because its
 # results can change with the count and the ring descriptions are committed.
@@ -35,10 +37,11 @@ DIE_THREADS := 2
 
 KIT_EXTRACTED := build/extracted/hd/.done
 
-.PHONY: all gds lef extract char liberty verilog views primitives die rings check signoff \
-        test pending clean kit-comparison kit-check wire-check ring-study bench-pages bench-check
+.PHONY: all gds lef extract char liberty verilog views primitives die rings chains check signoff \
+        test pending clean kit-comparison kit-check wire-check ring-study bench-pages bench-check \
+        route-check
 
-all: gds lef die rings primitives char verilog
+all: gds lef die rings chains primitives char verilog
 
 # ----------------------------------------------------------------------------
 # environment
@@ -64,11 +67,12 @@ $(LEF) &: $(GDS) src/su130/lef.py
 	$(RUN) -m su130.lef build/gds build/lef
 
 # Refresh the committed views after a layout or characterisation change.
-views: lef char verilog rings
+views: lef char verilog rings chains
 	cp $(LEF) lef/
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
 	cp build/rings/*.toml rings/
+	cp build/chains/*.toml chains/
 
 # ----------------------------------------------------------------------------
 # characterisation
@@ -137,14 +141,16 @@ $(DIE).v: $(STRUCTURE) $(INSTALLED)
 $(DIE).odb $(DIE).def $(DIE).spef &: $(DIE).v $(LEF) flow/route.tcl flow/su_testdie.mk
 	$(MAKE) --no-print-directory -f flow/su_testdie.mk -f Makefile route-su_testdie
 
+DIE_DIR ?= build/die
+
 route-%:
-	FLOW_HOME=$(FLOW_HOME) DESIGN=$* NETLIST=build/die/$*.v CELL_LEFS="$(LEF)" \
+	FLOW_HOME=$(FLOW_HOME) DESIGN=$* NETLIST=$(DIE_DIR)/$*.v CELL_LEFS="$(LEF)" \
 	TAP_CELL_NAME="$$($(RUN) -m su130.template tap_cell)" \
 	FILL_CELLS="$$($(RUN) -m su130.template fill_cells)" \
-	OUT_DIR=build/die openroad -exit -no_init -no_splash -threads $(DIE_THREADS) \
-	    flow/route.tcl > build/die/$*.route.log 2>&1 \
-	    || { tail -20 build/die/$*.route.log; exit 1; }
-	@tail -1 build/die/$*.route.log
+	OUT_DIR=$(DIE_DIR) openroad -exit -no_init -no_splash -threads $(DIE_THREADS) \
+	    flow/route.tcl > $(DIE_DIR)/$*.route.log 2>&1 \
+	    || { tail -20 $(DIE_DIR)/$*.route.log; exit 1; }
+	@tail -1 $(DIE_DIR)/$*.route.log
 
 $(DIE).gds: $(DIE).def $(GDS) src/su130/stream.py
 	$(RUN) -m su130.stream $(DIE).def su_testdie $@ $(LEF) -- $(GDS)
@@ -163,6 +169,30 @@ rings: $(RINGS)
 
 $(RINGS): $(DIE).spef $(STRUCTURE) src/su130/structures/spef.py $(INSTALLED)
 	$(RUN) -m su130.structures.ring build/rings $(DIE).spef
+	touch $@
+
+# A second route of the same netlist in its own folder, whose ring and chain
+# descriptions must equal those of the first, because they are committed.
+REPEAT := build/die_repeat
+
+route-check: $(RINGS) $(CHAINS)
+	rm -rf $(REPEAT)
+	mkdir -p $(REPEAT)
+	cp $(DIE).v $(REPEAT)/su_testdie.v
+	$(MAKE) --no-print-directory -f flow/su_testdie.mk -f Makefile route-su_testdie \
+	    DIE_DIR=$(REPEAT)
+	$(RUN) -m su130.structures.ring $(REPEAT)/rings $(REPEAT)/su_testdie.spef
+	$(RUN) -m su130.structures.chain $(REPEAT)/chains $(REPEAT)/su_testdie.spef
+	diff -r -x .done build/rings $(REPEAT)/rings
+	diff -r -x .done build/chains $(REPEAT)/chains
+	@echo "a second route wrote the same ring and chain descriptions"
+
+# chain64's description, its stages and phase lines with the routed wire
+# capacitance of the die. Sign-off's chain benches read the committed one.
+chains: $(CHAINS)
+
+$(CHAINS): $(DIE).spef $(STRUCTURE) src/su130/structures/spef.py $(INSTALLED)
+	$(RUN) -m su130.structures.chain build/chains $(DIE).spef
 	touch $@
 
 # The study and the pages read the ring bench output of the last sign-off
@@ -186,7 +216,18 @@ bench-check: $(INSTALLED)
 # checks
 # ----------------------------------------------------------------------------
 
-check: all kit-check wire-check test signoff ring-study bench-check pending
+# The stages run one after another, each with its time printed, so that a CI
+# log gives the time of every stage.
+STAGES := gds lef die rings chains primitives char verilog kit-check wire-check route-check \
+          test signoff ring-study bench-check
+
+check:
+	@for stage in $(STAGES); do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$stage || exit 1; \
+	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
+	@$(MAKE) --no-print-directory pending
 
 signoff: all
 	$(SIGNOFF) run signoff/primitives.toml

@@ -6,24 +6,25 @@
 su130 design review
 ===================
 
-The su130 plan has been through two design reviews. The first, made before
+The su130 plan has been through three design reviews. The first, made before
 design work, worked concrete cases through revision 1 of the architecture with
 figures from this machine (timed ngspice runs, the platform files, the kit's
 models), and revision 2 of "su130 latch and clock-gate library and test
 structures" carries every fix. The second read the plan and the statement of
-work and simulated nothing. Its three cases concern parts that are not built
-yet, so each rule is written into that part's row of ``signoff/pending`` and
-stands there until the part and its test exist.
+work and simulated nothing. The third read revision 5 with the issues filed
+for the remaining structures and timed a bare 64-stage latch loop in ngspice.
+A case whose part is not built yet stands in that part's row of
+``signoff/pending`` until the part and its test exist.
 
 At the time of writing the device primitives, the row template, the thirteen
 cells of the library (every one on c4m-flexcell but su_sdlclkp_1, which is
 drawn by the project's strip builder), a routed block of these cells, and
 their characterisation with Liberty at three corners and Verilog models are
 built, and so is the comparison of every cell with the kit's hs and hd cells.
-The nine rings are routed on the test die su_testdie with their select decode
-and output multiplexer, and simulated at every corner with the die's routed
-wire capacitance, and each ring's period is compared with the sum of its
-Liberty arcs. chain64, the array, the die's timing, some faults and the second
+The nine rings and chain64 are routed on the test die su_testdie with their
+select decode and output multiplexer, and simulated at every corner with the
+die's routed wire capacitance, and each ring's period is compared with the sum
+of its Liberty arcs. The array, the die's timing, some faults and the second
 extractor are not built, and each of them stands in ``signoff/pending`` until
 it is.
 A row whose test belongs to one of these parts names the part that will carry
@@ -210,9 +211,9 @@ Findings) are listed below with the fix taken into revision 2.
 2 Cases of the second review
 ============================
 
-The cases of the second review are listed below. The fix of R2-1 is built
-with the rings, and those of R2-2 and R2-3 go into parts that are not built
-yet. R2-4 comes from the probe of
+The cases of the second review are listed below. The fixes of R2-1 and R2-2
+are built with the rings and chain64, and R2-3 is built for chain64 only.
+R2-4 comes from the probe of
 c4m-flexcell that the second review records, and its fix is built.
 
 .. list-table::
@@ -251,8 +252,11 @@ c4m-flexcell that the second review records, and its fix is built.
      - One inversion is added, with a loop enable that forces the chain input
        low. Every latch is held open for longer than the ss chain delay before
        the loop is enabled.
-     - New oscillation and frequency rows for the chain64 loop. The chain is
-       not built yet and is listed in ``signoff/pending``.
+     - The chain64 loop rows of ``signoff/su130.limits.toml``: swing, edges
+       in flight (least and most, each exactly 1) and divided frequency, from
+       a start with an alternating pattern stored in the latches (R3-2). A
+       pytest case closes the loop on that pattern without the settling time
+       and must count more than one edge in flight.
    * - R2-3
      - DRC and LVS only show that the die matches the generator's netlist.
        A scan clock that reaches stage n+1 0.5 ns after stage n, against
@@ -263,9 +267,12 @@ c4m-flexcell that the second review records, and its fix is built.
      - OpenSTA setup and hold on the routed die with parasitics at every
        corner, and a gate-level test that writes and scans out each array
        cell and shifts chain64. Either failure fails CI.
-     - Both checks, carried by the die. The die is routed with the rings
-       only, and both checks are listed in ``signoff/pending`` (timing:die
-       and logic:die_scan).
+     - The gate-level test of chain64 on the die (``tests/test_die_logic.py``),
+       which shifts a word and its inverse through the chain, passes an edge
+       in delay mode and runs the loop, and fails on a copy whose stages 31
+       and 32 swap their phase lines. The array's half of the test and the
+       die's timing are listed in ``signoff/pending`` (logic:die_scan and
+       timing:die).
    * - R2-4
      - The reason first given for drawing the cells without c4m-flexcell (its
        cells on a 3.33 um canvas carry in-cell taps with gate poly over a tap
@@ -286,7 +293,58 @@ c4m-flexcell that the second review records, and its fix is built.
        su_dlxtp_1.
 
 
-3 Cases found within budget
+3 Cases of the review of revision 5
+===================================
+
+The review of revision 5 ("Design review of the architecture", section 4)
+found the cases below. R3-1 and R3-3 belong to the array and to the die's
+timing, which are not built yet, and are listed in ``signoff/pending`` with
+those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 31 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-2
+     - ngspice starts the chain64 loop bench from its operating point, which
+       with the loop enable low is already the settled chain. The chain delay
+       is near 10 ns at tt and 16.5 ns at ss, so a page with 12 ns of
+       settling would pass at ss in simulation while a real bench closes the
+       loop with edges still in the chain.
+     - high
+     - The bench starts every corner from an alternating pattern stored by
+       ``.ic`` and applies the bench page's own settling time (25 ns).
+     - The edges-in-flight rows of the chain64 loop at every corner, and the
+       pytest case that closes the loop without settling.
+   * - R3-4
+     - The ring and chain descriptions carry routed capacitance and are held
+       by ``[[rebuilt]]``. OpenROAD's results can change with its thread
+       count, so a die routed with ``nproc`` threads could fail ``rebuilt``
+       on another machine.
+     - medium
+     - The die flow runs on a fixed 2 threads, and CI routes the die a second
+       time and compares the descriptions.
+     - ``make route-check``, run by ``make check``, which routes the same
+       netlist into ``build/die_repeat`` and requires equal ring and chain
+       descriptions.
+   * - R3-5
+     - At about 3 s of CPU per simulated ns, the three loop corners with the
+       delay-mode bench, the R2-2 case and the larger routed check were
+       estimated to take CI past its 60 minutes on 2 cores.
+     - medium
+     - The loop runs for the fewest periods that show the edge count and the
+       period (25 ns of settling and 64 ns after the enable), every bench
+       runs in its own process, the R2-2 case runs 2 ns, and the README keeps
+       a measured CI time on 2 cores for each stage.
+     - The README's CI time table (section 9).
+
+
+4 Cases found within budget
 ===========================
 
 The first review also worked the cases below (its section 2, Checked and
@@ -320,9 +378,9 @@ found within budget) and found no fault in them.
        and between 1.25 and 1.38 MHz at ss in the same run.
    * - die pins
      - 21 of 24 signal pins, with select lines common to the structures
-     - The die netlist. The die is not built yet and is listed in
-       ``signoff/pending``.
+     - The die netlist, which refuses more than 24 signal pins. With the
+       rings and chain64 the die has 10.
    * - port-swap faults and psdm fault
      - caught as wired (logic:su_dlxtp_1, logic:su_dlclkp_1, lvs:su_inv_1)
-     - The ``[[fault]]`` entries. The faults are not built yet and are listed
-       in ``signoff/pending``.
+     - The ``[[fault]]`` entries of ``signoff/su130.toml``, which sign-off
+       runs whole in CI.

@@ -8,10 +8,14 @@ import re
 import subprocess
 import sys
 import textwrap
+from functools import partial
 from pathlib import Path
 
 from su130.char.spice import SimulationError, read_corners
-from su130.structures import die
+from su130.structures import chain_bench, die
+from su130.structures.chain import NAME as CHAIN
+from su130.structures.chain import ChainError
+from su130.structures.chain import read_description as read_chain
 from su130.structures.ring import (CLOCK_GATES, ENABLE, INVERTER, RINGS, RingError,
                                    name, read_description)
 from su130.structures.ring_bench import BenchError, by_start, read_output
@@ -49,11 +53,11 @@ def steps(items):
 # figures
 # ----------------------------------------------------------------------------
 
-def code(cell):
+def code(structure):
     for value, selected in die.SELECT.items():
-        if selected == cell:
+        if selected == structure:
             return value
-    raise PageError(f"{name(cell)} has no select code on {die.NAME}")
+    raise PageError(f"{structure} has no select code on {die.NAME}")
 
 
 def figures(benches, ring, corners):
@@ -87,7 +91,7 @@ def figures(benches, ring, corners):
 # ----------------------------------------------------------------------------
 
 def pins_section(ring, corners):
-    value = code(ring.cell)
+    value = code(ring.name)
     supply = f"the corner's supply ({corners[0].vdd:.2f} V at {corners[0].name})"
     rows = [("VDD", "supply", supply),
             ("VSS", "ground", "0 V"),
@@ -105,7 +109,7 @@ def pins_section(ring, corners):
 
 
 def power_up_section(ring):
-    value = code(ring.cell)
+    value = code(ring.name)
     bits = list(reversed(range(die.BITS)))
     pins = ", ".join(die.select_pin(bit) for bit in bits[:-1]) + f" and {die.select_pin(bits[-1])}"
     levels = ", ".join("high" if value >> bit & 1 else "low" for bit in bits[:-1])
@@ -199,11 +203,161 @@ def page(ring, corners, found, ratios, commit):
         f"{ring.cell}. Its loop holds {count} {ring.cell}{inverter}, closed through an "
         f"{ENABLE} enable stage, and a ripple counter of {ring.divider} stages brings its "
         f"frequency over {2 ** ring.divider} to {die.OUTPUT} while ring_select holds code "
-        f"{code(ring.cell)} and {die.ENABLE} is high.")
+        f"{code(ring.name)} and {die.ENABLE} is high.")
     parts = [header, title(f"{ring.name} on {die.NAME}", "=", over=True), intro,
              pins_section(ring, corners), power_up_section(ring),
              frequency_section(ring, corners, found, ratios),
              run_section(commit)]
+    return "\n\n\n".join(parts) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# chain64
+# ----------------------------------------------------------------------------
+
+CHAIN_LOOP  = ("period_ns", "divided_mhz", "edges_least", "edges_most")
+CHAIN_DELAY = ("delay_rise_ns", "delay_fall_ns", "liberty_rise_ns", "liberty_fall_ns")
+
+
+def chain_figures(benches, chain, corners):
+    """Loop and delay-mode figures at each corner."""
+    found = {}
+    for corner in corners:
+        entry = {}
+        for bench, keys in ((f"{chain.name}_loop", CHAIN_LOOP),
+                            (f"{chain.name}_delay", CHAIN_DELAY)):
+            try:
+                output = read_output(benches, bench, corner.name)
+            except BenchError as error:
+                raise PageError(str(error)) from None
+            missing = [key for key in keys if key not in output]
+            if missing:
+                raise PageError(f"{bench} at {corner.name}: no {', '.join(missing)}, so the "
+                                f"bench did not run through")
+            entry.update({key: output[key] for key in keys})
+        found[corner.name] = entry
+    return found
+
+
+def chain_pins_section(chain):
+    loop_code = code(chain.name)
+    rows = [
+        ("VDD, VSS", "supply", "on", "on", "on"),
+        (die.ENABLE, "input", "low", "low", "low to settle, then high"),
+        ("ring_select3 to 0", "input", "any code but " + str(loop_code),
+         "any code but " + str(loop_code), f"code {loop_code}"),
+        (die.CHAIN_IN, "input", "the edge to pass", "the data bit", "not used"),
+        (die.PHASES[0], "input", "high", "pulsed, then low", "high"),
+        (die.PHASES[1], "input", "high", "pulsed after phase 1", "high"),
+        (die.CHAIN_OUT, "output", f"{die.CHAIN_IN} after the chain delay",
+         "the bit shifted in 32 steps before", "the loop"),
+        (die.OUTPUT, "output", "as the code gives", "as the code gives",
+         f"the loop frequency over {2 ** chain.divider}"),
+    ]
+    return "\n\n".join([
+        title("1 Pins", "="),
+        paragraph(f"The pins of {die.NAME} that {chain.name} uses are listed below, with the "
+                  f"level of each in the three modes. With a code other than {loop_code}, the "
+                  f"chain takes {die.CHAIN_IN} at its input, and with code {loop_code} it takes "
+                  f"its own output, inverted, while {die.ENABLE} is high, and a low level "
+                  f"while {die.ENABLE} is low."),
+        table(("pin", "direction", "delay mode", "shift mode", "loop mode"), rows)])
+
+
+def chain_power_up_section(chain):
+    loop_code = code(chain.name)
+    settle = f"{chain_bench.SETTLE_NS:g} ns"
+    return "\n\n".join([
+        title("2 Power-up sequence", "="),
+        paragraph(f"Every mode starts with VDD applied, {die.ENABLE} low and both phase lines "
+                  f"low. The latches power up in an unknown state, so each mode begins by "
+                  f"clearing or filling the chain."),
+        paragraph("In delay mode:"),
+        steps([f"Set a code other than {loop_code} and raise {die.PHASES[0]} and "
+               f"{die.PHASES[1]}. Every latch is then transparent.",
+               f"Hold {die.CHAIN_IN} low for at least {settle}, until {die.CHAIN_OUT} is low.",
+               f"Raise or lower {die.CHAIN_IN}. {die.CHAIN_OUT} follows after the chain delay "
+               f"of section 3."]),
+        paragraph("In shift mode:"),
+        steps([f"Set a code other than {loop_code} and hold both phase lines low.",
+               f"For each bit, set {die.CHAIN_IN}, then pulse {die.PHASES[0]} high and low, "
+               f"then pulse {die.PHASES[1]} high and low. The two pulses must not overlap.",
+               f"{die.CHAIN_OUT} shows the bit set 32 steps before, so a 32-bit word "
+               f"shifted in comes out during the next 32 steps, first bit first."]),
+        paragraph("In loop mode:"),
+        steps([f"Set code {loop_code} with {die.ENABLE} low. The chain's input is held low.",
+               f"Raise {die.PHASES[0]} and {die.PHASES[1]} and hold them high for at least "
+               f"{settle}, longer than the chain delay at the slow corner, so that every "
+               f"stored level has left the chain.",
+               f"Raise {die.ENABLE}. Exactly one edge then travels round the loop, "
+               f"{die.CHAIN_OUT} toggles at the loop frequency and {die.OUTPUT} at that "
+               f"frequency over {2 ** chain.divider}.",
+               f"Lower {die.ENABLE} to stop the loop. {die.OUTPUT} holds its last level."]),
+        paragraph(f"Raising {die.ENABLE} before the chain has settled launches every level "
+                  f"still stored in it, and a loop that carries three edges still swings fully "
+                  f"and shows a third of the true period. The counter has no reset, so the "
+                  f"level of {die.OUTPUT} at power-up and the phase of its first edge are "
+                  f"unknown.")])
+
+
+def chain_figures_section(chain, corners, found):
+    loop_rows, delay_rows = [], []
+    for corner in corners:
+        entry = found[corner.name]
+        loop_rows.append((corner.name, f"{corner.vdd:.2f}", f"{corner.temp:g}",
+                          f"{entry['period_ns']:.2f}", f"{1e3 / entry['period_ns']:.2f}",
+                          f"{entry['divided_mhz']:.4f}",
+                          f"{entry['edges_least']:g} to {entry['edges_most']:g}"))
+        delay_rows.append((corner.name, f"{entry['delay_rise_ns']:.2f}",
+                           f"{entry['liberty_rise_ns']:.2f}", f"{entry['delay_fall_ns']:.2f}",
+                           f"{entry['liberty_fall_ns']:.2f}"))
+    return "\n\n".join([
+        title("3 Expected figures", "="),
+        paragraph(f"The figures come from the benches {chain.name}_loop and {chain.name}_delay "
+                  f"of ``{COMMAND}``, which simulate the chain in ngspice on the extracted "
+                  f"su130 cells, with the routed wire capacitance of {die.NAME} "
+                  f"(chains/{chain.name}.toml), at each corner of the kit's models. The loop "
+                  f"bench starts from an alternating pattern stored in the latches, applies the "
+                  f"loop-mode sequence of section 2 with {chain_bench.SETTLE_NS:g} ns of "
+                  f"settling, and counts the edges in flight at every sample after "
+                  f"{die.ENABLE} rises. The loop figures are listed below."),
+        table(("corner", "VDD (V)", "temperature (C)", "loop period (ns)",
+               "loop frequency (MHz)", f"{die.OUTPUT} (MHz)", "edges in flight"), loop_rows),
+        paragraph(f"In delay mode the bench passes a rising and then a falling edge from stage "
+                  f"1's D to stage 64's Q. Beside each delay stands the sum of the 64 D to Q "
+                  f"delays of the su130 Liberty at the same corner, each stage at its own load "
+                  f"and at the slew of the stage before it. The delay-mode figures are listed "
+                  f"below in ns."),
+        table(("corner", "rise", "rise, Liberty sum", "fall", "fall, Liberty sum"),
+              delay_rows),
+        paragraph(f"The input multiplexer and the su_clkbuf_4 on {die.CHAIN_OUT} add their own "
+                  f"delays between the pins, which the delay figures leave out. These are "
+                  f"simulated figures at the kit's model corners, and they make no promise "
+                  f"about silicon.")])
+
+
+def chain_page(chains, benches, corners, commit):
+    try:
+        chain = read_chain(Path(chains) / f"{CHAIN}.toml")
+    except ChainError as error:
+        raise PageError(str(error)) from None
+    found = chain_figures(benches, chain, corners)
+    header = "\n".join([
+        ".. " + "-" * 76,
+        f".. {chain.name}.rst  Bench page of {chain.name} on {die.NAME}",
+        ".. " + "-" * 76,
+        f".. Generated by {GENERATOR} (make bench-pages);",
+        ".. do not edit."])
+    intro = paragraph(
+        f"{chain.name} is a chain of {len(chain.stages)} {chain.cell} latches on {die.NAME}. "
+        f"The odd stages take phase line 1 and the even stages phase line 2, so the chain is "
+        f"a transparent delay line with both lines high and a 32-bit shift register with two "
+        f"non-overlapping phases. In loop mode its input is its own output through one "
+        f"inversion, and a ripple counter of {chain.divider} stages brings the loop frequency "
+        f"over {2 ** chain.divider} to {die.OUTPUT}.")
+    parts = [header, title(f"{chain.name} on {die.NAME}", "=", over=True), intro,
+             chain_pins_section(chain), chain_power_up_section(chain),
+             chain_figures_section(chain, corners, found), run_section(commit)]
     return "\n\n\n".join(parts) + "\n"
 
 
@@ -219,6 +373,7 @@ def corners_of(limits):
 
 
 def ring_page(cell, rings, benches, corners, commit):
+    """The bench page of one ring."""
     try:
         ring = read_description(Path(rings) / f"{name(cell)}.toml")
     except RingError as error:
@@ -250,27 +405,30 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true",
                         help="hold the committed pages to pages written from this run")
     parser.add_argument("--rings", default="rings")
+    parser.add_argument("--chains", default="chains")
     parser.add_argument("--benches", default="build/signoff/su130/spec",
-                        help="folder of the sign-off run's ring bench output")
+                        help="folder of the sign-off run's ring and chain bench output")
     parser.add_argument("--limits", default="signoff/su130.limits.toml")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
 
     try:
         corners = corners_of(args.limits)
+        builders = {f"{name(cell)}.rst": partial(ring_page, cell, args.rings)
+                    for cell in RINGS}
+        builders[f"{CHAIN}.rst"] = partial(chain_page, args.chains)
         if not args.check:
             commit = head()
             folder.mkdir(parents=True, exist_ok=True)
-            for cell in RINGS:
-                text = ring_page(cell, args.rings, args.benches, corners, commit)
-                (folder / f"{name(cell)}.rst").write_text(text)
-            print(f"{len(RINGS)} bench pages written to {folder}")
+            for file_name, build in builders.items():
+                (folder / file_name).write_text(build(args.benches, corners, commit))
+            print(f"{len(builders)} bench pages written to {folder}")
             return 0
 
         differences = 0
-        for cell in RINGS:
-            path = folder / f"{name(cell)}.rst"
-            text = ring_page(cell, args.rings, args.benches, corners, committed_commit(path))
+        for file_name, build in builders.items():
+            path = folder / file_name
+            text = build(args.benches, corners, committed_commit(path))
             if text != path.read_text():
                 differences += 1
                 sys.stdout.writelines(difflib.unified_diff(
@@ -283,7 +441,7 @@ def main(argv=None):
         print(f"{differences} bench pages differ from this run: run make bench-pages and "
               f"commit them")
         return 1
-    print(f"{len(RINGS)} bench pages agree with this run")
+    print(f"{len(builders)} bench pages agree with this run")
     return 0
 
 

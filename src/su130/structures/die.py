@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from su130.directions import DIRECTIONS
+from su130.structures import chain as chains
 from su130.structures import ring as rings
 from su130.structures.netlist import Module, NetlistError
 
@@ -18,18 +19,30 @@ OUTPUT    = "ring_out"
 BITS      = 4                   # ring_select0 to ring_select3
 DRIVER    = "su_clkbuf_4"       # drives ring_out off the die
 
-# One code for each ring. Every other code enables no ring.
+# One code for each ring and for the chain64 loop. Every other code enables
+# nothing.
 SELECT = {
-    0: "su_inv_1",
-    1: "su_inv_2",
-    2: "su_clkbuf_4",
-    3: "su_dlxtp_1",
-    4: "su_dlxtn_1",
-    5: "su_dlrtp_1",
-    6: "su_dlclkp_1",
-    7: "su_sdlclkp_1",
-    8: "su_dlclkp_2",
+    0: "ring_su_inv_1",
+    1: "ring_su_inv_2",
+    2: "ring_su_clkbuf_4",
+    3: "ring_su_dlxtp_1",
+    4: "ring_su_dlxtn_1",
+    5: "ring_su_dlrtp_1",
+    6: "ring_su_dlclkp_1",
+    7: "ring_su_sdlclkp_1",
+    8: "ring_su_dlclkp_2",
+    9: chains.NAME,
 }
+
+# structures with a divided output, and those among them whose code also
+# sets a mode while ring_enable is low
+STRUCTURES = {rings.name(cell) for cell in rings.RINGS} | {chains.NAME}
+MODES      = {chains.NAME}
+
+# chain64's own pins
+CHAIN_IN  = "chain_in"
+CHAIN_OUT = "chain_out"
+PHASES    = ("chain_phase1", "chain_phase2")
 
 # Predecode pairs of select bits, low bit first. Each code's enable is the
 # AND of one line of each pair and ring_enable.
@@ -51,12 +64,16 @@ def select_pin(bit):
     return f"ring_select{bit}"
 
 
-def divided(cell):
-    return f"{rings.name(cell)}_divided"
+def divided(structure):
+    return f"{structure}_divided"
 
 
-def enable(cell):
-    return f"{rings.name(cell)}_enable"
+def enable(structure):
+    return f"{structure}_enable"
+
+
+def mode(structure):
+    return f"{structure}_mode"
 
 
 # ----------------------------------------------------------------------------
@@ -64,19 +81,20 @@ def enable(cell):
 # ----------------------------------------------------------------------------
 
 def check_select(select):
-    """Every ring has exactly one code, and every code one ring."""
+    """Every structure has exactly one code, and every code one structure."""
     reached = {}
-    for code, cell in sorted(select.items()):
+    for code, structure in sorted(select.items()):
         if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** BITS:
-            raise DieError(f"{NAME}: select code {code!r} reaches no ring, "
+            raise DieError(f"{NAME}: select code {code!r} reaches no structure, "
                            f"{BITS} select pins give codes 0 to {2 ** BITS - 1}")
-        if cell not in rings.RINGS:
-            raise DieError(f"{NAME}: select code {code} reaches no ring, {cell!r} has none")
-        if cell in reached:
-            raise DieError(f"{NAME}: select codes {reached[cell]} and {code} reach the same "
-                           f"ring {rings.name(cell)}")
-        reached[cell] = code
-    missing = [rings.name(cell) for cell in rings.RINGS if cell not in reached]
+        if structure not in STRUCTURES:
+            raise DieError(f"{NAME}: select code {code} reaches no structure, {structure!r} is "
+                           f"none of the die's")
+        if structure in reached:
+            raise DieError(f"{NAME}: select codes {reached[structure]} and {code} reach the "
+                           f"same structure {structure}")
+        reached[structure] = code
+    missing = sorted(STRUCTURES - set(reached))
     if missing:
         raise DieError(f"{NAME}: {', '.join(missing)} have no select code")
 
@@ -86,12 +104,15 @@ def check_select(select):
 # ----------------------------------------------------------------------------
 
 def selection(select):
-    """Decode of ring_select into each ring's enable, and the multiplexer
-    tree that brings the selected ring's divided output to ring_out."""
+    """Decode of ring_select into each structure's enable (and mode), and
+    the multiplexer tree that brings the selected structure's divided output
+    to ring_out."""
     check_select(select)
     inputs = [ENABLE] + [select_pin(bit) for bit in range(BITS)]
-    inputs += [divided(cell) for cell in select.values()]
-    outputs = [enable(cell) for cell in select.values()] + [OUTPUT]
+    inputs += [divided(structure) for structure in select.values()]
+    outputs = [enable(structure) for structure in select.values()]
+    outputs += [mode(structure) for structure in select.values() if structure in MODES]
+    outputs += [OUTPUT]
     module = Module("selection", DIRECTIONS, inputs=inputs, outputs=outputs)
 
     # inverted select bits and enable
@@ -117,15 +138,17 @@ def selection(select):
                          for bit in reversed(group)]
             module.add(f"{net}_decode", "su_nor2_1", A=high, B=low, Y=net)
 
-    # each ring's enable: both lines high and ring_enable high
-    for code, cell in sorted(select.items()):
-        both = f"{rings.name(cell)}_lines_n"
-        module.add(f"{rings.name(cell)}_lines", "su_nand2_1", A=line(GROUPS[0], code),
+    # each enable: both lines high and ring_enable high; a mode: both lines
+    for code, structure in sorted(select.items()):
+        both = f"{structure}_lines_n"
+        module.add(f"{structure}_lines", "su_nand2_1", A=line(GROUPS[0], code),
                    B=line(GROUPS[1], code), Y=both)
-        module.add(f"{rings.name(cell)}_gate", "su_nor2_1", A=both, B="enable_n",
-                   Y=enable(cell))
+        module.add(f"{structure}_gate", "su_nor2_1", A=both, B="enable_n",
+                   Y=enable(structure))
+        if structure in MODES:
+            module.add(f"{structure}_mode_driver", "su_inv_1", A=both, Y=mode(structure))
 
-    # multiplexer tree, high bit at the root, halves with no ring left out
+    # multiplexer tree, high bit at the root, halves with no structure left out
     count = 0
 
     def tree(codes, bit):
@@ -138,7 +161,7 @@ def selection(select):
         high = tree([code for code in codes if code >> bit & 1], bit - 1)
         if low is None or high is None:
             return low or high
-        net = f"mux{count}"
+        net = f"mux{count}_out"
         module.add(f"mux{count}", "su_mux2_1", A0=low, A1=high, S=select_pin(bit), X=net)
         count += 1
         return net
@@ -186,40 +209,49 @@ def evaluate(module, levels):
 
 def inputs(select, code, on):
     """Levels of the select logic's inputs for a code, with ring_enable on
-    or off and each ring's divided output standing as its name."""
+    or off and each structure's divided output standing as its name."""
     levels = {ENABLE: on, **{select_pin(bit): bool(code >> bit & 1) for bit in range(BITS)}}
-    levels.update({divided(cell): rings.name(cell) for cell in select.values()})
+    levels.update({divided(structure): structure for structure in select.values()})
     return levels
 
 
 def reached(module, select, on=True):
-    """For every code, the rings enabled and the ring whose output reaches
-    ring_out."""
+    """For every code, the structures enabled, the structure whose output
+    reaches ring_out, and the structures whose mode is set."""
     result = {}
     for code in range(2 ** BITS):
         values = evaluate(module, inputs(select, code, on))
-        enabled = sorted(rings.name(cell) for cell in select.values() if values[enable(cell)])
-        result[code] = (enabled, values[OUTPUT])
+        enabled = sorted(structure for structure in select.values()
+                         if values[enable(structure)])
+        modes = sorted(structure for structure in select.values()
+                       if structure in MODES and values[mode(structure)])
+        result[code] = (enabled, values[OUTPUT], modes)
     return result
 
 
 def check_reach(module, select):
-    """Each code of the table enables its own ring alone and brings it to
-    ring_out, and every other code enables none. ring_enable low enables none."""
-    for code, (enabled, out) in reached(module, select).items():
+    """Each code of the table enables its own structure alone and brings it
+    to ring_out, and every other code enables none. ring_enable low enables
+    none. A mode is set at its own code alone, whatever ring_enable holds."""
+    for code, (enabled, out, modes) in reached(module, select).items():
         if code in select:
-            name = rings.name(select[code])
+            name = select[code]
             if enabled != [name]:
-                raise DieError(f"{NAME}: select code {code} enables {enabled or 'no ring'}, "
-                               f"not {name}")
+                raise DieError(f"{NAME}: select code {code} enables "
+                               f"{enabled or 'no structure'}, not {name}")
             if out != name:
                 raise DieError(f"{NAME}: select code {code} brings {out} to {OUTPUT}, "
                                f"not {name}")
         elif enabled:
             raise DieError(f"{NAME}: unused select code {code} enables {enabled}")
-    for code, (enabled, _) in reached(module, select, on=False).items():
-        if enabled:
-            raise DieError(f"{NAME}: {ENABLE} low still enables {enabled} at code {code}")
+    for on in (True, False):
+        for code, (enabled, _, modes) in reached(module, select, on).items():
+            if not on and enabled:
+                raise DieError(f"{NAME}: {ENABLE} low still enables {enabled} at code {code}")
+            wanted = [select[code]] if select.get(code) in MODES else []
+            if modes != wanted:
+                raise DieError(f"{NAME}: select code {code} sets the mode of "
+                               f"{modes or 'no structure'}, not {wanted or 'none'}")
 
 
 # ----------------------------------------------------------------------------
@@ -247,12 +279,22 @@ def die(select=SELECT, cells=tuple(DIRECTIONS)):
     """The die's netlist, with every su130 row cell in it."""
     logic = selection(select)
     check_reach(logic, select)
-    result = Module(NAME, DIRECTIONS, inputs=[ENABLE] + [select_pin(bit) for bit in range(BITS)],
-                    outputs=[OUTPUT])
-    for cell in select.values():
-        ring = rings.design(cell)
-        ports = {"enable": enable(cell), "divided": divided(cell)}
-        place(result, rings.module(ring), ring.name, ports)
+    result = Module(NAME, DIRECTIONS,
+                    inputs=[ENABLE] + [select_pin(bit) for bit in range(BITS)]
+                    + [CHAIN_IN, *PHASES],
+                    outputs=[OUTPUT, CHAIN_OUT])
+    ring_cells = {rings.name(cell): cell for cell in rings.RINGS}
+    for structure in select.values():
+        if structure == chains.NAME:
+            chain = chains.design()
+            ports = {"chain_in": CHAIN_IN, "phase1": PHASES[0], "phase2": PHASES[1],
+                     "loop_mode": mode(structure), "loop_enable": enable(structure),
+                     "chain_out": CHAIN_OUT, "divided": divided(structure)}
+            place(result, chains.module(chain), chain.name, ports)
+        else:
+            ring = rings.design(ring_cells[structure])
+            ports = {"enable": enable(structure), "divided": divided(structure)}
+            place(result, rings.module(ring), ring.name, ports)
     for instance in logic.instances:
         result.add(instance.name, instance.cell, **instance.pins)
 

@@ -65,6 +65,12 @@ class Module:
                 table = drivers if pins[pin] == "OUTPUT" else readers
                 table.setdefault(net, []).append(f"{instance.name}.{pin}")
 
+        # Verilog keeps instances and nets in one name space
+        nets = set(drivers) | set(readers)
+        clashes = sorted({instance.name for instance in self.instances} & nets)
+        if clashes:
+            raise NetlistError(f"{self.name}: {clashes[0]} names both an instance and a net")
+
         for net in sorted(set(drivers) | set(readers)):
             driven = drivers.get(net, [])
             if len(driven) != 1:

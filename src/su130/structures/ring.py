@@ -203,10 +203,6 @@ def loop_net(index):
     return f"ring{index}"
 
 
-def divider_net(index, ring):
-    return "divided" if index == ring.divider else f"div{index}"
-
-
 def module(ring, divider=None):
     """The ring's cells: tie, loop, buffer and the first `divider` stages of
     the counter (all of them by default)."""
@@ -223,16 +219,33 @@ def module(ring, divider=None):
         result.add(f"stage{index}", stage.cell, **pins)
     result.add("tie", TIE, HI="hi" if "hi" in tied else None, LO="lo" if "lo" in tied else None)
 
-    # ripple counter, each stage a rising-edge flip-flop of two latches fed back
-    result.add("buffer", BUFFER, A=loop_net(0), Y="tap")
+    add_counter(result, loop_net(0), ring.divider, divider)
+    return result
+
+
+def add_counter(result, source, total, built=None):
+    """The buffer on the source and the first `built` stages (all `total` by
+    default) of a ripple counter, each stage a rising-edge flip-flop of two
+    latches fed back, whose last stage drives `divided`."""
+    built = total if built is None else built
+    result.add("buffer", BUFFER, A=source, Y="tap")
     clock = "tap"
-    for index in range(1, divider + 1):
-        out = divider_net(index, ring)
+    for index in range(1, built + 1):
+        out = "divided" if index == total else f"div{index}"
         result.add(f"div{index}_master", "su_dlxtn_1", D=f"div{index}_d", GATE_N=clock,
                    Q=f"div{index}_m")
         result.add(f"div{index}_slave", "su_dlxtp_1", D=f"div{index}_m", GATE=clock, Q=out)
         result.add(f"div{index}_invert", "su_inv_1", A=out, Y=f"div{index}_d")
         clock = out
+
+
+def counter_wires(total, built, buffer_ff, divider_ff):
+    """Wire capacitance in fF of the nets that add_counter drives."""
+    result = {"tap": buffer_ff}
+    for index in range(1, built + 1):
+        out = "divided" if index == total else f"div{index}"
+        for net in (f"div{index}_d", f"div{index}_m", out):
+            result[net] = divider_ff
     return result
 
 
@@ -240,10 +253,8 @@ def wires(ring, divider=None):
     """Wire capacitance in fF of every net that the module drives."""
     divider = ring.divider if divider is None else divider
     result = {loop_net(index): stage.wire_ff for index, stage in enumerate(ring.stages)}
-    result["tap"] = ring.buffer_wire_ff
-    for index in range(1, divider + 1):
-        for net in (f"div{index}_d", f"div{index}_m", divider_net(index, ring)):
-            result[net] = ring.divider_wire_ff
+    result.update(counter_wires(ring.divider, divider, ring.buffer_wire_ff,
+                                ring.divider_wire_ff))
     return result
 
 

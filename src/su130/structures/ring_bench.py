@@ -59,12 +59,12 @@ def swing(time, volts, start, supply):
     return float(100.0 * (window.max() - window.min()) / supply)
 
 
-def period(time, volts, start, supply):
+def period(time, volts, start, supply, least=LEAST_EDGES):
     """Mean time between rising mid-rail crossings from the start time on,
-    or None where there are fewer than LEAST_EDGES of them."""
+    or None where there are fewer than `least` of them."""
     edges = rising(time, volts, supply / 2)
     edges = edges[edges >= start]
-    if edges.size < LEAST_EDGES:
+    if edges.size < least:
         return None
     return float(np.mean(np.diff(edges)))
 
@@ -91,17 +91,11 @@ def figures(waves, loop_nets, divider_net, start, supply, division):
 # deck
 # ----------------------------------------------------------------------------
 
-def deck(ring, header, netlist, supply, start=None, divider=0):
-    """Deck of the ring, its buffer and the first `divider` counter stages;
-    start sets the clock gates' latches to 0 or 1 before the enable."""
-    cells = module(ring, divider=divider)
+def cell_lines(cells, loads, netlist):
+    """An instance line for each cell of the module, on the extracted
+    netlist's port order, and a wire capacitor (fF) on each loaded net."""
     ports = {cell: read_ports(netlist, cell) for cell in {item.cell for item in cells.instances}}
-    loads = wires(ring, divider=divider)
-    lines = [f"* {ring.name}", f".include {Path(header).resolve()}",
-             f".include {Path(netlist).resolve()}", f"vvdd vdd 0 {supply:g}",
-             f"venable enable 0 pwl(0 0 {ENABLE_NS:g}n 0 {ENABLE_NS + RAMP_NS:g}n {supply:g})"]
-
-    # cells
+    lines = []
     for instance in cells.instances:
         nets = []
         for port in ports[instance.cell]:
@@ -115,10 +109,19 @@ def deck(ring, header, netlist, supply, start=None, divider=0):
                 raise BenchError(f"{netlist}: port {port} of {instance.cell} has no net "
                                  f"in {instance.name}")
         lines.append(f"x{instance.name} {' '.join(nets)} {instance.cell}")
-
-    # wires
     for net, farad in loads.items():
         lines.append(f"cw_{net} {net} 0 {farad:g}f")
+    return lines
+
+
+def deck(ring, header, netlist, supply, start=None, divider=0):
+    """Deck of the ring, its buffer and the first `divider` counter stages;
+    start sets the clock gates' latches to 0 or 1 before the enable."""
+    cells = module(ring, divider=divider)
+    lines = [f"* {ring.name}", f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}", f"vvdd vdd 0 {supply:g}",
+             f"venable enable 0 pwl(0 0 {ENABLE_NS:g}n 0 {ENABLE_NS + RAMP_NS:g}n {supply:g})"]
+    lines += cell_lines(cells, wires(ring, divider=divider), netlist)
 
     # clock gate latches
     if start is not None:

@@ -151,27 +151,31 @@ The template is one table in `src/su130/template.py`, read from the platform's t
 
 ## 5 Test die
 
-The test die su_testdie is one block on the sky130hs platform that holds the nine ring oscillators of section 6, a decode that enables one ring at a time and a multiplexer that brings that ring's divided output to one pin. chain64 and array8x8 are not on it yet. Its structural Verilog is written by `src/su130/structures/die.py` from the ring generator's netlists, with each ring's instances and inner nets prefixed by the ring's name (`ring_su_inv_1_stage3`, `ring_su_inv_1_ring3`), so that no synthesis maps anything inside the structures. Every transistor on the die is in an su130 cell, and the generator stops with an error when a row cell of the library has no place on the die or when the die has more than 24 signal pins.
+The test die su_testdie is one block on the sky130hs platform that holds the nine ring oscillators of section 6 and the 64-stage latch chain chain64 of section 7, a decode that enables one ring or the chain's loop at a time, and a multiplexer that brings that structure's divided output to one pin. array8x8 is not on it yet. Its structural Verilog is written by `src/su130/structures/die.py` from the ring generator's netlists, with each ring's instances and inner nets prefixed by the ring's name (`ring_su_inv_1_stage3`, `ring_su_inv_1_ring3`), so that no synthesis maps anything inside the structures. Every transistor on the die is in an su130 cell, and the generator stops with an error when a row cell of the library has no place on the die or when the die has more than 24 signal pins.
 
-The die's signal pins are listed below. Supplies are VDD and VSS on the met5 straps of the platform's power grid.
+The die's signal pins are listed below with their use in each mode: a ring running, and chain64 in its delay, shift and loop modes. Supplies are VDD and VSS on the met5 straps of the platform's power grid.
 
-| pin | direction | function |
-|---|---|---|
-| ring_enable | input | high runs the selected ring, low holds every ring at rest |
-| ring_select0 to ring_select3 | input | code of the ring to run and observe, ring_select0 the low bit |
-| ring_out | output | divided output of the selected ring (its frequency over 256), driven by an su_clkbuf_4 |
+| pin | direction | ring | chain delay | chain shift | chain loop |
+|---|---|---|---|---|---|
+| ring_enable | input | high runs the selected ring, low holds every ring at rest | low | low | low while the chain settles, then high |
+| ring_select0 to ring_select3 | input | the ring's code, ring_select0 the low bit | any code but 9 | any code but 9 | code 9 |
+| chain_in | input | not used | the edge to pass | the data bit | not used |
+| chain_phase1 | input | not used | high | pulsed first for each bit | high |
+| chain_phase2 | input | not used | high | pulsed second for each bit | high |
+| ring_out | output | the ring's frequency over 256, driven by an su_clkbuf_4 | as the code gives | as the code gives | the loop frequency over 256 |
+| chain_out | output | as chain_in left the chain | chain_in after 64 stages, driven by an su_clkbuf_4 | the bit shifted in 32 steps before | the loop |
 
-The select codes are listed below. Codes 9 to 15 enable no ring, and ring_out then holds the level at which the divider of ring_su_dlclkp_2 rests.
+The select codes are listed below. Codes 10 to 15 enable nothing. ring_out then holds the level at which the divider of ring_su_dlclkp_2 rests for the even codes, and that of chain64 for the odd ones.
 
-| code | ring | code | ring |
+| code | structure | code | structure |
 |---|---|---|---|
 | 0 | ring_su_inv_1 | 5 | ring_su_dlrtp_1 |
 | 1 | ring_su_inv_2 | 6 | ring_su_dlclkp_1 |
 | 2 | ring_su_clkbuf_4 | 7 | ring_su_sdlclkp_1 |
 | 3 | ring_su_dlxtp_1 | 8 | ring_su_dlclkp_2 |
-| 4 | ring_su_dlxtn_1 | | |
+| 4 | ring_su_dlxtn_1 | 9 | chain64 loop |
 
-ring_select is predecoded in two pairs of bits by su_nor2_1 gates on the select bits and their su_inv_1 complements. Each ring's enable is an su_nand2_1 of its two lines followed by an su_nor2_1 with the inverted ring_enable, so it drives RESET_B of the ring's enable stage high only for its own code while ring_enable is high. The output multiplexer is a tree of eight su_mux2_1 on ring_select, with the high bit at the root. The generator evaluates the decode and the tree for all 16 codes and refuses a die in which a code of the table enables another ring or none, brings another ring's output to ring_out, or in which an unused code or a low ring_enable enables a ring. It also refuses a select table in which a code is out of range or names a cell without a ring, two codes reach one ring, or a ring has no code.
+ring_select is predecoded in two pairs of bits by su_nor2_1 gates on the select bits and their su_inv_1 complements. Each structure's enable is an su_nand2_1 of its two lines followed by an su_nor2_1 with the inverted ring_enable, so it drives RESET_B of a ring's enable stage high only for its own code while ring_enable is high. chain64 also takes its loop mode from code 9 alone (the su_nand2_1 output inverted), so that with ring_enable low the loop's input is held low. The output multiplexer is a tree of nine su_mux2_1 on ring_select, with the high bit at the root. The generator evaluates the decode and the tree for all 16 codes and refuses a die in which a code of the table enables another structure or none, brings another structure's output to ring_out, sets the loop mode at another code, or in which an unused code or a low ring_enable enables a structure. It also refuses a select table in which a code is out of range or names no structure of the die, two codes reach one structure, or a structure has no code. The netlist writer refuses a name that is both an instance and a net, which Verilog does not allow.
 
 The die is placed and routed by OpenROAD with `flow/route.tcl` on the sky130hs platform, using the platform's technology LEF, track, tap and PDN scripts, and its tap and fill cells only. The floorplan is in `flow/su_testdie.mk`, a 110 um by 110 um die with a 100 um by 100 um core at a placement density of 0.6. OpenROAD runs on 2 threads on every machine, because its placement and routing can change with the thread count and the ring descriptions taken from the route are committed. Placement is driven by wirelength only and no timing is run on the die yet. After routing, the script extracts the wires with OpenROAD's `extract_parasitics` and the platform's `rcx_patterns.rules`, and writes `build/die/su_testdie.spef`.
 
