@@ -151,6 +151,43 @@ def test_check_command_on_the_cases():
     assert wires.main(["wires"]) == 2
 
 
+def pending(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return str(path)
+
+
+def test_listed_miss_passes(tmp_path):
+    path = pending(tmp_path, "# open\nwire:ring_su_inv_1_ring0  3.44 fF by hand, 1.25 extracted\n")
+    with redirect_stdout(io.StringIO()) as printed:
+        assert wires.main(["wires", str(CASES / "small.def"), str(CASES / "small.spef"),
+                           path]) == 0
+    assert "MISS" in printed.getvalue()
+
+
+def test_row_of_another_net_does_not_pass_the_miss(tmp_path):
+    path = pending(tmp_path, "wire:ring_su_inv_1_ring1  listed\n")
+    with redirect_stdout(io.StringIO()):
+        assert wires.main(["wires", str(CASES / "small.def"), str(CASES / "small.spef"),
+                           path]) == 1
+
+
+@pytest.mark.parametrize("net, agreed, nets, status", [
+    ("a", True, set(), 0),
+    ("a", False, set(), 1),
+    ("a", False, {"a"}, 0),
+    ("a", True, {"a"}, 1),          # a row whose net agrees
+    ("a", False, {"a", "b"}, 1),    # a row of a net that is not checked
+])
+def test_verdict(net, agreed, nets, status):
+    assert wires.verdict(net, agreed, nets)[0] == status
+
+
+def test_missing_pending_list_fails(tmp_path):
+    assert wires.main(["wires", str(CASES / "small.def"), str(CASES / "small.spef"),
+                       str(tmp_path / "pending")]) == 1
+
+
 
 # ----------------------------------------------------------------------------
 # ring descriptions from the die

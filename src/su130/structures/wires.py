@@ -18,6 +18,9 @@ RATIO = 1.5
 # ring nets of the die, whose longest member is checked
 PREFIX = "ring_su_"
 
+# key of a listed disagreement in signoff/pending
+PENDING = "wire"
+
 LAYER_RC = re.compile(r"^\s*set_layer_rc\s+-layer\s+(\S+)\s+-capacitance\s+(\S+)")
 UNITS    = re.compile(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;")
 POINT    = re.compile(r"\(\s*(\S+)\s+(\S+)(?:\s+\S+)?\s*\)")
@@ -136,11 +139,41 @@ def check(lengths, extracted, caps, net, ratio=RATIO):
     return hand, extracted[net], agreed
 
 
+def listed(path):
+    """Nets whose disagreement signoff/pending lists, as wire:NET rows."""
+    path = Path(path)
+    if not path.is_file():
+        raise WireError(f"{path}: no pending list")
+    nets = set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#") and words[0].startswith(f"{PENDING}:"):
+            nets.add(words[0][len(PENDING) + 1:])
+    return nets
+
+
+def verdict(net, agreed, nets):
+    """Exit status and message: a disagreement passes only where its row is
+    listed, and a listed row needs its disagreement."""
+    stale = sorted(nets - ({net} if not agreed else set()))
+    if stale:
+        return 1, (f"FAIL, signoff/pending lists {PENDING}:{stale[0]}, which this check does "
+                   f"not find out of range")
+    if agreed:
+        return 0, "the extracted capacitance lies in the hand figure's range"
+    if net in nets:
+        return 0, (f"MISS, the extracted capacitance is out of the hand figure's range, listed "
+                   f"in signoff/pending as {PENDING}:{net}")
+    return 1, "FAIL, the extracted capacitance is out of the hand figure's range"
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python -m su130.structures.wires DIE.def DIE.spef", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: python -m su130.structures.wires DIE.def DIE.spef [PENDING]",
+              file=sys.stderr)
         return 2
     try:
+        nets = listed(argv[3] if len(argv) == 4 else "signoff/pending")
         lengths = routed_lengths(argv[1])
         extracted = read_spef(argv[2])
         caps = layer_caps()
@@ -154,10 +187,9 @@ def main(argv):
     print(f"wires: {net}: {layers}")
     print(f"wires: hand {hand:.3f} fF, extracted {value:.3f} fF, ratio {value / hand:.3f} "
           f"(limit {1 / RATIO:.3f} to {RATIO:.3f})")
-    if not agreed:
-        print("wires: FAIL, the extracted capacitance is out of the hand figure's range")
-        return 1
-    return 0
+    status, message = verdict(net, agreed, nets)
+    print(f"wires: {message}")
+    return status
 
 
 if __name__ == "__main__":
