@@ -8,8 +8,9 @@ from pathlib import Path
 import pytest
 
 from su130.structures import bench_page
-from su130.structures.bench_page import (PageError, committed_commit, corners_of, figures,
-                                         ring_page)
+from su130.structures.bench_page import (PageError, chain_figures, chain_page, committed_commit,
+                                         corners_of, figures, ring_page)
+from su130.structures.chain import read_description as read_chain
 from su130.structures.ring import read_description
 
 CASES  = Path("tests/cases/bench_page")
@@ -130,6 +131,7 @@ def write_pages(folder, benches, monkeypatch):
     for cell in ("su_dlrtp_1", "su_dlclkp_1"):
         text = ring_page(cell, "rings", benches, CORNERS, "abc1234")
         (folder / f"ring_{cell}.rst").write_text(text)
+    (folder / "chain64.rst").write_text(chain_page("chains", benches, CORNERS, "abc1234"))
 
 
 def test_check_of_two_rings(tmp_path, benches, monkeypatch):
@@ -149,8 +151,49 @@ def test_check_fails_on_a_changed_figure(tmp_path, benches, monkeypatch, capsys)
     assert "+tt_025C_1v80  1.80     25               1.814" in capsys.readouterr().out
 
 
+def test_check_fails_on_a_changed_chain_figure(tmp_path, benches, monkeypatch, capsys):
+    pages = tmp_path / "pages"
+    write_pages(pages, benches, monkeypatch)
+    monkeypatch.setattr(bench_page, "RINGS", {"su_dlrtp_1": 2, "su_dlclkp_1": 7})
+    path = log(benches, "chain64_loop", "ss_100C_1v60")
+    text = path.read_text()
+    value = next(line for line in text.splitlines() if line.startswith("period_ns"))
+    path.write_text(text.replace(value, "period_ns = 40"))
+    assert check(pages, benches) == 1
+    assert "+ss_100C_1v60" in capsys.readouterr().out
+
+
 def test_check_fails_without_bench_output(tmp_path, benches, monkeypatch):
     pages = tmp_path / "pages"
     write_pages(pages, benches, monkeypatch)
     monkeypatch.setattr(bench_page, "RINGS", {"su_dlrtp_1": 2, "su_inv_1": 19})
     assert check(pages, benches) == 1
+
+
+# ----------------------------------------------------------------------------
+# chain64
+# ----------------------------------------------------------------------------
+
+def test_chain_figures_at_every_corner():
+    found = chain_figures(CASES / "bench", read_chain("chains/chain64.toml"), CORNERS)
+    assert set(found) == {corner.name for corner in CORNERS}
+    assert all(entry["edges_least"] == entry["edges_most"] == 1 for entry in found.values())
+
+
+def test_chain_bench_that_stopped_fails(benches):
+    log(benches, "chain64_loop", "tt_025C_1v80").write_text(
+        "swing_pct = 0.5\nedges_least = 1\nedges_most = 1\n")
+    with pytest.raises(PageError, match="no period_ns, divided_mhz"):
+        chain_figures(benches, read_chain("chains/chain64.toml"), CORNERS)
+
+
+def test_chain_delay_bench_missing_fails(benches):
+    log(benches, "chain64_delay", "ff_n40C_1v95").unlink()
+    with pytest.raises(PageError, match="no bench output of chain64_delay at ff_n40C_1v95"):
+        chain_figures(benches, read_chain("chains/chain64.toml"), CORNERS)
+
+
+def test_chain_page_names_the_loop_code_and_settling_time():
+    text = chain_page("chains", CASES / "bench", CORNERS, "abc1234")
+    assert "code 9" in text and "25 ns" in text
+    assert "at commit abc1234." in text

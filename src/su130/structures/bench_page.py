@@ -250,7 +250,7 @@ def chain_pins_section(chain):
         (die.PHASES[0], "input", "high", "pulsed, then low", "high"),
         (die.PHASES[1], "input", "high", "pulsed after phase 1", "high"),
         (die.CHAIN_OUT, "output", f"{die.CHAIN_IN} after the chain delay",
-         "the bit shifted in 32 steps before", "the loop"),
+         "the bit set 31 steps before the last", "the loop"),
         (die.OUTPUT, "output", "as the code gives", "as the code gives",
          f"the loop frequency over {2 ** chain.divider}"),
     ]
@@ -282,8 +282,8 @@ def chain_power_up_section(chain):
         steps([f"Set a code other than {loop_code} and hold both phase lines low.",
                f"For each bit, set {die.CHAIN_IN}, then pulse {die.PHASES[0]} high and low, "
                f"then pulse {die.PHASES[1]} high and low. The two pulses must not overlap.",
-               f"{die.CHAIN_OUT} shows the bit set 32 steps before, so a 32-bit word "
-               f"shifted in comes out during the next 32 steps, first bit first."]),
+               f"After the 32nd step, {die.CHAIN_OUT} shows the first bit set, and each "
+               f"further step brings out the next one."]),
         paragraph("In loop mode:"),
         steps([f"Set code {loop_code} with {die.ENABLE} low. The chain's input is held low.",
                f"Raise {die.PHASES[0]} and {die.PHASES[1]} and hold them high for at least "

@@ -25,12 +25,12 @@ The commands below cover normal use.
 
 | command | result |
 |---|---|
-| `make` | makes `.venv`, then builds every cell's GDS (`build/gds`), its LEF (`build/lef`), the routed test die with its parasitics (`build/die`), the primitive test inverter (`build/primitives`), the extracted netlists (`build/extracted`), the Liberty at three corners (`build/lib`), the Verilog models (`build/verilog`) and the ring descriptions with the die's routed wires (`build/rings`) |
-| `make check` | builds, writes the kit comparison again under `build/kit_comparison` and holds `doc/kit_comparison.rst` to it, checks one routed net's capacitance against its length (`make wire-check`), runs pytest, then `signoff run` on `signoff/primitives.toml` and `signoff/su130.toml`, then the ring study (`make ring-study`) and the check of the bench pages (`make bench-check`) on that run's ring bench output, and prints `signoff/pending` |
+| `make` | makes `.venv`, then builds every cell's GDS (`build/gds`), its LEF (`build/lef`), the routed test die with its parasitics (`build/die`), the primitive test inverter (`build/primitives`), the extracted netlists (`build/extracted`), the Liberty at three corners (`build/lib`), the Verilog models (`build/verilog`) and the ring and chain descriptions with the die's routed wires (`build/rings`, `build/chains`) |
+| `make check` | builds, writes the kit comparison again under `build/kit_comparison` and holds `doc/kit_comparison.rst` to it, checks one routed net's capacitance against its length (`make wire-check`), routes the die a second time (`make route-check`), runs pytest, then `signoff run` on `signoff/primitives.toml` and `signoff/su130.toml`, then the ring study (`make ring-study`) and the check of the bench pages (`make bench-check`) on that run's bench output, and prints `signoff/pending`; each stage's time is printed |
 | `make kit-comparison` | writes `doc/kit_comparison.rst` from the rebuilt cells, to be committed after a cell or bench change |
 | `make bench-pages` | writes the ring bench pages under `doc/bench/` from the last sign-off run, to be committed after a ring change |
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the library is not signed off while any row remains there. After a layout or characterisation change, `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the ring descriptions into `rings/`, which sign-off compares with the rebuilt views.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the library is not signed off while any row remains there. After a layout or characterisation change, `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the ring and chain descriptions into `rings/` and `chains/`, which sign-off compares with the rebuilt views.
 
 The Python packages are pinned in `pyproject.toml` and come from PyPI: PDKMaster, c4m-flexcell, c4m-pdk-sky130, klayout, numpy and pytest.
 
@@ -163,7 +163,7 @@ The die's signal pins are listed below with their use in each mode: a ring runni
 | chain_phase1 | input | not used | high | pulsed first for each bit | high |
 | chain_phase2 | input | not used | high | pulsed second for each bit | high |
 | ring_out | output | the ring's frequency over 256, driven by an su_clkbuf_4 | as the code gives | as the code gives | the loop frequency over 256 |
-| chain_out | output | as chain_in left the chain | chain_in after 64 stages, driven by an su_clkbuf_4 | the bit shifted in 32 steps before | the loop |
+| chain_out | output | not used | chain_in after 64 stages, driven by an su_clkbuf_4 | the bit set 31 steps before the last | the loop |
 
 The select codes are listed below. Codes 10 to 15 enable nothing. ring_out then holds the level at which the divider of ring_su_dlclkp_2 rests for the even codes, and that of chain64 for the odd ones.
 
@@ -177,37 +177,37 @@ The select codes are listed below. Codes 10 to 15 enable nothing. ring_out then 
 
 ring_select is predecoded in two pairs of bits by su_nor2_1 gates on the select bits and their su_inv_1 complements. Each structure's enable is an su_nand2_1 of its two lines followed by an su_nor2_1 with the inverted ring_enable, so it drives RESET_B of a ring's enable stage high only for its own code while ring_enable is high. chain64 also takes its loop mode from code 9 alone (the su_nand2_1 output inverted), so that with ring_enable low the loop's input is held low. The output multiplexer is a tree of nine su_mux2_1 on ring_select, with the high bit at the root. The generator evaluates the decode and the tree for all 16 codes and refuses a die in which a code of the table enables another structure or none, brings another structure's output to ring_out, sets the loop mode at another code, or in which an unused code or a low ring_enable enables a structure. It also refuses a select table in which a code is out of range or names no structure of the die, two codes reach one structure, or a structure has no code. The netlist writer refuses a name that is both an instance and a net, which Verilog does not allow.
 
-The die is placed and routed by OpenROAD with `flow/route.tcl` on the sky130hs platform, using the platform's technology LEF, track, tap and PDN scripts, and its tap and fill cells only. The floorplan is in `flow/su_testdie.mk`, a 110 um by 110 um die with a 100 um by 100 um core at a placement density of 0.6. OpenROAD runs on 2 threads on every machine, because its placement and routing can change with the thread count and the ring descriptions taken from the route are committed. Placement is driven by wirelength only and no timing is run on the die yet. After routing, the script extracts the wires with OpenROAD's `extract_parasitics` and the platform's `rcx_patterns.rules`, and writes `build/die/su_testdie.spef`.
+The die is placed and routed by OpenROAD with `flow/route.tcl` on the sky130hs platform, using the platform's technology LEF, track, tap and PDN scripts, and its tap and fill cells only. The floorplan is in `flow/su_testdie.mk`, a 110 um by 110 um die with a 100 um by 100 um core at a placement density of 0.6. OpenROAD runs on 2 threads on every machine, because its placement and routing can change with the thread count and the ring and chain descriptions taken from the route are committed. `make route-check`, which `make check` runs, routes the same netlist a second time into `build/die_repeat` and fails unless it writes the same ring and chain descriptions. Placement is driven by wirelength only and no timing is run on the die yet. After routing, the script extracts the wires with OpenROAD's `extract_parasitics` and the platform's `rcx_patterns.rules`, and writes `build/die/su_testdie.spef`.
 
-The routed die holds 1,166 instances: 369 su130 cells, 108 `sky130_fd_sc_hs__tapvpwrvgnd_1` and 689 fill cells. `taskset -c 0,1 make die rings wire-check` at commit ab5d90a, from the die's Verilog to the ring descriptions and the wire check, took 78 s on 2 cores, and it wrote the same DEF, SPEF and descriptions as a second route of the same netlist.
+The routed die holds 1,137 instances: 468 su130 cells (6,480 um2, two thirds of the core), 108 `sky130_fd_sc_hs__tapvpwrvgnd_1` and 561 fill cells. It has 10 signal pins of the 24 allowed.
 
 The GDS is streamed by `src/su130/stream.py` in klayout.db from the routed DEF, the su130 GDS and the platform GDS. Only the layer map is taken from the platform's KLayout technology file, because this KLayout does not read its purpose suffixes and its LEF paths count from the DEF's folder. The LEF files are given by whole path, the top-level pins are copied from the pin purpose to the drawing purpose, and any reader warning, empty cell or missing via ends the stream with an error. `signoff run` judges the die in its routed check (DRC in Magic and KLayout, and LVS against the generator's netlist).
 
-`make wire-check` (`python -m su130.structures.wires`) compares the extracted capacitance of the ring net with the longest route with a hand figure, its routed length on each layer from the DEF times the platform's capacitance per um for that layer (`setRC.tcl`). It fails when the two differ by more than a factor of 1.5 either way, so a factor of 2 in the extraction or in the reading of its units is caught. At commit ab5d90a the net was ring_su_sdlclkp_1_hi (22.84 um of met1 and 20.68 um of met2), with 6.755 fF by hand and 6.175 fF extracted, a ratio of 0.914.
+`make wire-check` (`python -m su130.structures.wires`) compares the extracted capacitance of the ring net with the longest route with a hand figure, its routed length on each layer from the DEF times the platform's capacitance per um for that layer (`setRC.tcl`). It fails when the two differ by more than a factor of 1.5 either way, so a factor of 2 in the extraction or in the reading of its units is caught, unless `signoff/pending` lists the net as `wire:NET`, and it also fails on such a row whose net is not out of range. With the rings alone (commit ab5d90a) the net was ring_su_sdlclkp_1_hi (22.84 um of met1 and 20.68 um of met2), with 6.755 fF by hand and 6.175 fF extracted, a ratio of 0.914. With chain64 on the die (commit eb947d3) it is the decode net ring_su_sdlclkp_1_enable, 42.24 of its 46.91 um on met3, with 9.778 fF by hand and 5.601 fF extracted, a ratio of 0.573. That is a listed miss: setRC.tcl gives met3 0.215 fF/um, a correlation over whole designs and the highest of its layers, and the hand figure has no value for a lone met3 wire yet.
 
 ## 6 Ring oscillators
 
 `src/su130/structures/ring.py` builds one ring oscillator for each of the nine cells with a signal path. Each loop holds copies of the cell under test and is closed through an su_dlrtp_1 enable stage, whose RESET_B is the ring's `enable` input and whose GATE is tied high, so that a disabled ring rests with every loop net at a known level. An su_conb_1 holds the latches under test transparent and the clock gates enabled (GATE high, GATE_N and SCE low). A loop of cells that do not invert holds one su_inv_1, placed right before D of the enable stage, so that every clock gate sees CLK low while the ring is disabled and its latch loads GATE. The enable stage's output is buffered by an su_inv_1, which clocks a ripple counter of eight stages. Each stage is an su_dlxtn_1 and su_dlxtp_1 pair fed back through an su_inv_1, and the last one drives the ring's `divided` output at the ring frequency over 256.
 
-`make rings` writes each ring's description (`build/rings/ring_CELL.toml`) from the die's extraction. The description lists the loop stages from the enable stage round to its D input, with the routed capacitance of each stage's output net, then that of the buffer's output net and the largest of the divider's nets, which the bench puts on every divider net that it simulates. The descriptions are committed under `rings/`, and sign-off holds them to the rebuilt ones. The writer stops when a stage's net has no routed capacitance, and the SPEF reader (`src/su130/structures/spef.py`) stops on any line that it cannot place. The routed loop nets carry 0.06 to 2.59 fF. The inverter rings average 0.29 and 0.58 fF a net, under the 0.67 fF that every net was given before the die was routed, and the latch rings, whose cells are wider, 1.2 to 1.25 fF.
+`make rings` writes each ring's description (`build/rings/ring_CELL.toml`) from the die's extraction. The description lists the loop stages from the enable stage round to its D input, with the routed capacitance of each stage's output net, then that of the buffer's output net and the largest of the divider's nets, which the bench puts on every divider net that it simulates. The descriptions are committed under `rings/`, and sign-off holds them to the rebuilt ones. The writer stops when a stage's net has no routed capacitance, and the SPEF reader (`src/su130/structures/spef.py`) stops on any line that it cannot place. The routed loop nets carry 0.06 to 3.34 fF on the die with chain64 (commit eba31e1). The inverter rings average 0.60 and 0.40 fF a net, against the 0.67 fF that every net was given before the die was routed, and the latch rings, whose cells are wider, 1.36 and 1.40 fF.
 
 Each ring has a command bench in `signoff/su130.toml` (`python -m su130.structures.ring_bench`), which sign-off runs at every corner on its own extracted cell netlists. The bench simulates the loop and the buffer for 24 ns after the enable and judges the last 16 ns. It prints the swing of the least-swinging loop net in percent of the supply, the period between rising mid-rail crossings of the enable stage's output, and the divided frequency, which is the ring frequency over 256 by construction. For ring_su_dlrtp_1, the fastest ring at ff, the bench is given `--divider` and also simulates the first two divider stages (the second as the first's load) for 48 ns, judging the last 32 ns, and prints the first stage's frequency over the ring's. A ring that stops prints its swing alone. A ring that holds clock gates is run twice, with their latches set to 0 (`start0_`) and to 1 (`start1_`) before the enable. The specification rows ask for a swing of at least 80 % at every corner, a tt period between 1 and 3 ns, a divided frequency under 25 MHz at ff, and the first divider stage at half the ring frequency of ring_su_dlrtp_1 at ff.
 
-The rings and their figures are listed below, from the bench output of each ring and corner in `signoff run signoff/su130.toml` at commit ab5d90a, on the routed wires of su_testdie.
+The rings and their figures are listed below, from the bench output of each ring and corner in `signoff run signoff/su130.toml --only spec` at commit eba31e1, on the routed wires of su_testdie with chain64 on it. The clock-gate rows are those of latches set to 0.
 
 | ring | loop after the enable stage | period tt / ss / ff (ns) | divided tt / ss / ff (MHz) | least swing (% of VPWR) |
 |---|---|---|---|---|
-| ring_su_inv_1 | 19 su_inv_1 | 1.87 / 2.80 / 1.40 | 2.09 / 1.39 / 2.79 | 103.6 |
-| ring_su_inv_2 | 23 su_inv_2 | 1.96 / 2.93 / 1.48 | 1.99 / 1.33 / 2.63 | 103.0 |
-| ring_su_clkbuf_4 | 7 su_clkbuf_4, su_inv_1 | 1.87 / 2.81 / 1.39 | 2.08 / 1.39 / 2.82 | 103.5 |
-| ring_su_dlxtp_1 | 4 su_dlxtp_1, su_inv_1 | 2.01 / 3.18 / 1.41 | 1.95 / 1.23 / 2.77 | 103.4 |
-| ring_su_dlxtn_1 | 4 su_dlxtn_1, su_inv_1 | 2.01 / 3.19 / 1.42 | 1.94 / 1.22 / 2.76 | 103.3 |
-| ring_su_dlrtp_1 | 2 su_dlrtp_1, su_inv_1 | 1.81 / 2.88 / 1.27 | 2.15 / 1.36 / 3.08 | 103.8 |
-| ring_su_dlclkp_1 | 7 su_dlclkp_1, su_inv_1 | 2.01 / 3.03 / 1.49 | 1.94 / 1.29 / 2.62 | 103.2 |
-| ring_su_sdlclkp_1 | 7 su_sdlclkp_1, su_inv_1 | 2.10 / 3.17 / 1.55 | 1.86 / 1.23 / 2.52 | 103.2 |
-| ring_su_dlclkp_2 | 7 su_dlclkp_2, su_inv_1 | 1.88 / 2.84 / 1.39 | 2.08 / 1.37 / 2.82 | 103.1 |
+| ring_su_inv_1 | 19 su_inv_1 | 1.94 / 2.90 / 1.45 | 2.01 / 1.35 / 2.69 | 103.5 |
+| ring_su_inv_2 | 23 su_inv_2 | 1.94 / 2.89 / 1.46 | 2.01 / 1.35 / 2.67 | 103.1 |
+| ring_su_clkbuf_4 | 7 su_clkbuf_4, su_inv_1 | 1.89 / 2.83 / 1.40 | 2.07 / 1.38 / 2.80 | 103.2 |
+| ring_su_dlxtp_1 | 4 su_dlxtp_1, su_inv_1 | 2.02 / 3.20 / 1.42 | 1.93 / 1.22 / 2.74 | 103.3 |
+| ring_su_dlxtn_1 | 4 su_dlxtn_1, su_inv_1 | 2.03 / 3.21 / 1.43 | 1.93 / 1.22 / 2.74 | 103.1 |
+| ring_su_dlrtp_1 | 2 su_dlrtp_1, su_inv_1 | 1.82 / 2.90 / 1.28 | 2.14 / 1.35 / 3.06 | 103.4 |
+| ring_su_dlclkp_1 | 7 su_dlclkp_1, su_inv_1 | 2.02 / 3.05 / 1.50 | 1.93 / 1.28 / 2.60 | 102.9 |
+| ring_su_sdlclkp_1 | 7 su_sdlclkp_1, su_inv_1 | 2.09 / 3.17 / 1.55 | 1.87 / 1.23 / 2.52 | 102.8 |
+| ring_su_dlclkp_2 | 7 su_dlclkp_2, su_inv_1 | 1.88 / 2.85 / 1.39 | 2.07 / 1.37 / 2.81 | 103.2 |
 
-Against the estimate of 0.67 fF on every net (`signoff run signoff/su130.toml --only spec` at commit 4198cca), the tt period of ring_su_inv_1 fell from 1.96 to 1.87 ns, and those of the latch and su_sdlclkp_1 rings rose by 0.05 to 0.07 ns.
+With the estimate of 0.67 fF on every net (`signoff run signoff/su130.toml --only spec` at commit 4198cca), the tt period of ring_su_inv_1 was 1.96 ns, and on the route of the rings alone (commit ab5d90a) 1.87 ns.
 
 The swing exceeds the supply because the loop nets overshoot both rails by a few percent (-0.08 V and 1.92 V at tt in ring_su_inv_1). Each stage's input edge couples into its output through the gate-drain capacitance before the output turns. The clock-gate rings gave the same figures from both latch states, within 0.1 ps. The first divider stage of ring_su_dlrtp_1 toggled at 0.500 of the ring frequency at every corner. With the inverter of ring_su_dlclkp_1 moved to right after the enable stage, the ring never starts from latches at 0 (swing 0 %), which a pytest case keeps.
 
@@ -217,19 +217,19 @@ The swing exceeds the supply because the loop nets overshoot both rails by a few
 
 A ring agrees when its sum lies within 10 % of its extracted period. A ring that misses at tt or ss is listed in `signoff/pending` as `study:ring_vs_liberty:RING`, with both figures. The study does not fail for a miss, but it fails when that list and its result disagree either way, and when a ring cannot be timed: a missing OpenSTA, Liberty, cell or bench output, any OpenSTA error or warning, a path that does not pass every loop pin in order, or a ring whose bench printed no period. A clock placed on a latch's D input can drop that latch's D to Q delay from an OpenSTA path, so a test holds the OpenSTA sum of ring_su_dlxtp_1 at tt to a hand sum of the Liberty table values, with each stage's slew carried round the loop until it settles. Each of the four parts of the two sums agrees within 0.02 %, against the test's limit of 1 %.
 
-The figures are listed below, from `make ring-study` after `signoff run signoff/su130.toml` at commit 55df569. Every ring agrees at both corners, so `signoff/pending` holds no row of the study. The Liberty sum lies below the extracted period in every case, by 0.2 to 3.7 %, and the rings of su_sdlclkp_1 and su_dlclkp_2 differ most (3.3 to 3.7 %).
+The figures are listed below, from `make ring-study` after `signoff run signoff/su130.toml --only spec` at commit eba31e1. Every ring agrees at both corners, so `signoff/pending` holds no row of the study. The Liberty sum lies below the extracted period in every case, by 0.2 to 3.6 %, and the rings of su_sdlclkp_1 and su_dlclkp_2 differ most (3.4 to 3.6 %).
 
 | ring | tt period (ns) | tt Liberty sum (ns) | tt difference | ss period (ns) | ss Liberty sum (ns) | ss difference |
 |---|---|---|---|---|---|---|
-| ring_su_inv_1 | 1.871 | 1.851 | -1.1 % | 2.801 | 2.721 | -2.8 % |
-| ring_su_inv_2 | 1.965 | 1.949 | -0.8 % | 2.929 | 2.852 | -2.6 % |
-| ring_su_clkbuf_4 | 1.874 | 1.842 | -1.7 % | 2.814 | 2.754 | -2.1 % |
-| ring_su_dlxtp_1 | 2.008 | 1.997 | -0.5 % | 3.181 | 3.162 | -0.6 % |
-| ring_su_dlxtn_1 | 2.014 | 2.002 | -0.6 % | 3.192 | 3.171 | -0.6 % |
-| ring_su_dlrtp_1 | 1.813 | 1.809 | -0.2 % | 2.882 | 2.875 | -0.2 % |
-| ring_su_dlclkp_1 | 2.013 (start0) | 1.989 | -1.2 % | 3.033 (start0) | 3.001 | -1.1 % |
-| ring_su_sdlclkp_1 | 2.096 (start0) | 2.024 | -3.5 % | 3.174 (start0) | 3.058 | -3.7 % |
-| ring_su_dlclkp_2 | 1.878 (start1) | 1.814 | -3.4 % | 2.842 (start0) | 2.747 | -3.3 % |
+| ring_su_inv_1 | 1.939 | 1.914 | -1.3 % | 2.897 | 2.810 | -3.0 % |
+| ring_su_inv_2 | 1.940 | 1.925 | -0.7 % | 2.893 | 2.819 | -2.6 % |
+| ring_su_clkbuf_4 | 1.887 | 1.855 | -1.7 % | 2.833 | 2.774 | -2.1 % |
+| ring_su_dlxtp_1 | 2.022 | 2.011 | -0.5 % | 3.203 | 3.185 | -0.6 % |
+| ring_su_dlxtn_1 | 2.025 | 2.014 | -0.6 % | 3.208 | 3.188 | -0.6 % |
+| ring_su_dlrtp_1 | 1.822 | 1.819 | -0.2 % | 2.895 | 2.890 | -0.2 % |
+| ring_su_dlclkp_1 | 2.024 (start1) | 2.000 | -1.2 % | 3.050 (start1) | 3.016 | -1.1 % |
+| ring_su_sdlclkp_1 | 2.094 (start0) | 2.023 | -3.4 % | 3.171 (start0) | 3.058 | -3.6 % |
+| ring_su_dlclkp_2 | 1.883 (start0) | 1.818 | -3.5 % | 2.849 (start0) | 2.754 | -3.4 % |
 
 Where a period names a start state, it is that of the clock gates' latches set to 0 (start0) or to 1 (start1) before the enable.
 
@@ -237,11 +237,29 @@ Where a period names a start state, it is that of the clock gates' latches set t
 
 Each ring has a bench page in `doc/bench/` (`ring_CELL.rst`), which gives its die pins and their levels, the power-up sequence and the expected frequency at ring_out at every corner. `make bench-pages` (`python -m su130.structures.bench_page`) writes them from the ring bench output of the last sign-off run and names that run's commit. `make bench-check`, which `make check` runs, writes them again from the sign-off run of the same build and fails where any figure differs. The pages make no promise about silicon.
 
-## 7 Device primitives
+## 7 chain64
+
+`src/su130/structures/chain.py` builds chain64, 64 su_dlxtp_1 in series. The odd stages take their GATE from phase line 1 and the even stages from phase line 2, each line driven by an su_clkbuf_4 from its die pin (chain_phase1, chain_phase2), which carries 32 GATE pins and 28 to 35 fF of routed wire, inside the su_clkbuf_4 table. With both lines high the chain is a transparent delay line, and with two non-overlapping phases it shifts as a 32-bit register, each odd and even pair one bit. Stage 1's D comes from an su_mux2_1, which takes chain_in, or at select code 9 (the loop mode) the output of an su_nor2_1 on stage 64's Q and the inverted loop enable. The loop so holds exactly one inversion, and while the loop enable (ring_enable at code 9) is low, the chain's input is held low. Stage 64 drives chain_out through an su_clkbuf_4, and through an su_inv_1 a ripple counter of eight stages like the rings', whose output reaches ring_out at code 9.
+
+`make chains` writes the chain's description (`build/chains/chain64.toml`) from the die's extraction: the phase line and routed wire of each stage, the wires of both phase lines, of the input, feedback, buffer and counter nets, and the loop's inversion count. It is committed under `chains/`, and sign-off holds it to the rebuilt one. The reader refuses an even inversion count, a missing phase line, a stage on the wrong line or without its wire, and any garbled entry.
+
+Two command benches in `signoff/su130.toml` (`python -m su130.structures.chain_bench`) run at every corner on the extracted cells and the routed wires. The loop bench stores an alternating pattern in the latches by `.ic`, raises both phase lines with the loop mode set and the loop enable low, waits 25 ns (the bench page's settling time, above the ss chain delay of about 17 ns), raises the loop enable and runs for 64 ns. It prints the least swing of the 64 stage outputs over the last 24 ns, the loop period from stage 64's rising edges, the divided frequency (the loop frequency over 256), and the least and most edges in flight over every sample after the enable. An edge in flight is a stage whose output differs from what a settled chain would give it, the first stage against the inverted last. The delay bench passes a rising and then a falling edge from stage 1's D to stage 64's Q with both lines high, and prints each delay beside the sum of the 64 D to Q delays of the su130 Liberty at the same corner, each stage at its own load and at the slew of the stage before it. The specification rows ask for a swing of at least 80 %, exactly one edge in flight at every corner, and a divided frequency under 25 MHz at ff. The delay figures are stretch rows that gate nothing.
+
+The figures are listed below, from `signoff run signoff/su130.toml --only spec` at commit eba31e1. Delays are in ns.
+
+| corner | loop period (ns) | ring_out (MHz) | edges in flight | least swing (% of VPWR) | rise delay / Liberty sum | fall delay / Liberty sum |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 21.55 | 0.1813 | 1 to 1 | 102.7 | 10.12 / 9.82 | 10.99 / 11.04 |
+| ss_100C_1v60 | 34.18 | 0.1143 | 1 to 1 | 100.9 | 16.64 / 16.28 | 16.88 / 16.90 |
+| ff_n40C_1v95 | 15.02 | 0.2600 | 1 to 1 | 102.6 | 7.05 / 6.84 | 7.66 / 7.75 |
+
+A pytest case closes the loop at tt on the same pattern without the settling time, and the bench counts more than one edge in flight, so a start from the settled operating point would have hidden a short settling time. A gate-level test (`tests/test_die_logic.py`, Icarus Verilog on the committed Verilog models and the die's netlist) shifts a 32-bit word and its inverse through the chain, passes an edge in delay mode, runs the loop and finds ring_out at the loop frequency over 256. It fails on a copy of the project with the deliberate test bug `tests/faults/chain_phase_swap.patch`, which swaps the phase lines of stages 31 and 32. `doc/bench/chain64.rst` is the chain's bench page, written and checked as the rings' pages are.
+
+## 8 Device primitives
 
 `src/su130/primitives.py` holds the nfet, pfet, tap and pin primitives of the reference document "KLayout LVS Setup with Sky130 PDK" (sections NMosfet, PMosfet, Tap and Pin), as PDKMaster objects on c4m-pdk-sky130. The least W is 0.42 um for both devices, because the combined ngspice models start there although the DRC deck takes 0.36 um, and the least L is 0.15 um. The document's CMOS inverter, built from the primitives alone, is signed off by `signoff/primitives.toml` with a switching-threshold bench (`benches/prim_inverter_dc.sp`).
 
-## 8 Repository
+## 10 Repository
 
 The folders follow the flow. The table gives the layout of the repository.
 
@@ -250,7 +268,7 @@ The folders follow the flow. The table gives the layout of the repository.
 | `src/su130/` | template, primitives, flexcell canvas, strip builder, finish, LEF writer, GDS streaming, build entry |
 | `src/su130/cells/` | one generator module for each cell family |
 | `src/su130/char/` | ngspice characteriser, Liberty writer, Liberty reader and Verilog writer |
-| `src/su130/structures/` | the die and ring generators, the ring bench and its bench page writer, the SPEF reader and the routed wire check |
+| `src/su130/structures/` | the die, ring and chain generators, the ring and chain benches, the bench page writer, the SPEF reader and the routed wire check |
 | `src/su130/studies/` | the kit comparison and its page writer, and the ring study |
 | `flow/` | OpenROAD place, route and extraction script and the die's floorplan |
 | `cells/` | hand-written schematics (`su_*.spice`), never derived from the layout, read by the flexcell generators |
@@ -258,9 +276,10 @@ The folders follow the flow. The table gives the layout of the repository.
 | `lib/` | committed Liberty libraries, generated by `src/su130/char` |
 | `verilog/` | committed Verilog models, generated by `src/su130/char/verilog.py` |
 | `rings/` | committed ring descriptions, generated by `src/su130/structures/ring.py` from the routed die |
+| `chains/` | the committed chain64 description, generated by `src/su130/structures/chain.py` from the routed die |
 | `benches/` | ngspice decks of the specification rows |
 | `signoff/` | sign-off configurations, the specification part and the pending list |
 | `tests/` | pytest tests, `tests/cases/` (own inputs), `tests/fixtures/` (taken from elsewhere), `tests/faults/` (deliberate test bugs) |
-| `doc/` | the design review table, the characterisation report, the kit comparison page (generated) and the bench pages of the rings (`doc/bench/`, generated) |
+| `doc/` | the design review table, the characterisation report, the kit comparison page (generated) and the bench pages of the rings and chain64 (`doc/bench/`, generated) |
 
 GDS, DEF, SPEF, ODB, extracted netlists, waveforms and logs are never committed.
