@@ -259,6 +259,27 @@ A pytest case closes the loop at tt on the same pattern without the settling tim
 
 `src/su130/primitives.py` holds the nfet, pfet, tap and pin primitives of the reference document "KLayout LVS Setup with Sky130 PDK" (sections NMosfet, PMosfet, Tap and Pin), as PDKMaster objects on c4m-pdk-sky130. The least W is 0.42 um for both devices, because the combined ngspice models start there although the DRC deck takes 0.36 um, and the least L is 0.15 um. The document's CMOS inverter, built from the primitives alone, is signed off by `signoff/primitives.toml` with a switching-threshold bench (`benches/prim_inverter_dc.sp`).
 
+## 9 CI time
+
+CI (`.ci/run`) makes a fresh virtual environment and runs `make check`, which prints the time of each stage. The stages and their times are listed below, from `.ci/run` on a fresh clone at commit 4dbe8ad, held to 2 cores with taskset and with an empty HOME. The limit is 60 minutes.
+
+| stage | contents | time (s) |
+|---|---|---|
+| install | virtual environment and the pinned Python packages | 63 |
+| gds, lef | the 13 cells and their LEF | 21 |
+| die | the die's Verilog, the OpenROAD route on 2 threads, the extraction and the GDS stream (rings and chains then take no time of their own) | 74 |
+| primitives | the primitive test inverter | 11 |
+| char | `signoff extract` and the characterisation of 13 cells at 3 corners | 587 |
+| kit-check | the kit's hd cells extracted and the kit comparison page written again | 201 |
+| wire-check | the routed wire hand check | 1 |
+| route-check | the second route and the description comparison | 41 |
+| test | pytest, 839 passed and 2 listed misses | 216 |
+| signoff | `signoff run` on both configurations, whole, with the fault runs | 1059 |
+| ring-study, bench-check | the ring study and the bench page check | 3 |
+| total | | 2276 |
+
+Within the sign-off stage, the spec check (the speed, ring and chain benches at every corner) took 918 s and the arcs check 880 s, side by side on the 2 cores. The three chain64 loop runs are the longest benches: `signoff sim signoff/su130.toml chain64_loop` at commit eb947d3 took 20 CPU-minutes for the three corners, the ss run the longest.
+
 ## 10 Repository
 
 The folders follow the flow. The table gives the layout of the repository.
