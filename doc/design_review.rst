@@ -254,9 +254,10 @@ c4m-flexcell that the second review records, and its fix is built.
        the loop is enabled.
      - The chain64 loop rows of ``signoff/su130.limits.toml``: swing, edges
        in flight (least and most, each exactly 1) and divided frequency, from
-       a start with an alternating pattern stored in the latches (R3-2). A
-       pytest case closes the loop on that pattern without the settling time
-       and must count more than one edge in flight.
+       a start with an alternating pattern stored in the latches (R3-2),
+       which passed at every corner in the sign-off run in ``.ci/run`` at
+       commit 4dbe8ad. A pytest case closes the loop on that pattern without
+       the settling time and must count more than one edge in flight.
    * - R2-3
      - DRC and LVS only show that the die matches the generator's netlist.
        A scan clock that reaches stage n+1 0.5 ns after stage n, against
@@ -319,8 +320,9 @@ those parts.
      - high
      - The bench starts every corner from an alternating pattern stored by
        ``.ic`` and applies the bench page's own settling time (25 ns).
-     - The edges-in-flight rows of the chain64 loop at every corner, and the
-       pytest case that closes the loop without settling.
+     - The edges-in-flight rows of the chain64 loop at every corner, 1 at
+       every sample in the sign-off run in ``.ci/run`` at commit 4dbe8ad,
+       and the pytest case that closes the loop without settling.
    * - R3-4
      - The ring and chain descriptions carry routed capacitance and are held
        by ``[[rebuilt]]``. OpenROAD's results can change with its thread
@@ -331,7 +333,9 @@ those parts.
        time and compares the descriptions.
      - ``make route-check``, run by ``make check``, which routes the same
        netlist into ``build/die_repeat`` and requires equal ring and chain
-       descriptions.
+       descriptions. In ``.ci/run`` at commit 4dbe8ad (2 cores) both routes
+       wrote the same descriptions, which also equal those committed from a
+       route on an 8-core machine.
    * - R3-5
      - At about 3 s of CPU per simulated ns, the three loop corners with the
        delay-mode bench, the R2-2 case and the larger routed check were
@@ -341,7 +345,8 @@ those parts.
        period (25 ns of settling and 64 ns after the enable), every bench
        runs in its own process, the R2-2 case runs 2 ns, and the README keeps
        a measured CI time on 2 cores for each stage.
-     - The README's CI time table (section 9).
+     - The README's CI time table (section 9), from ``.ci/run`` at commit
+       4dbe8ad, 2276 s on 2 cores.
 
 
 4 Cases found within budget

@@ -239,7 +239,7 @@ Each ring has a bench page in `doc/bench/` (`ring_CELL.rst`), which gives its di
 
 ## 7 chain64
 
-`src/su130/structures/chain.py` builds chain64, 64 su_dlxtp_1 in series. The odd stages take their GATE from phase line 1 and the even stages from phase line 2, each line driven by an su_clkbuf_4 from its die pin (chain_phase1, chain_phase2), which carries 32 GATE pins and 28 to 35 fF of routed wire, inside the su_clkbuf_4 table. With both lines high the chain is a transparent delay line, and with two non-overlapping phases it shifts as a 32-bit register, each odd and even pair one bit. Stage 1's D comes from an su_mux2_1, which takes chain_in, or at select code 9 (the loop mode) the output of an su_nor2_1 on stage 64's Q and the inverted loop enable. The loop so holds exactly one inversion, and while the loop enable (ring_enable at code 9) is low, the chain's input is held low. Stage 64 drives chain_out through an su_clkbuf_4, and through an su_inv_1 a ripple counter of eight stages like the rings', whose output reaches ring_out at code 9.
+`src/su130/structures/chain.py` builds chain64, 64 su_dlxtp_1 in series. The odd stages take their GATE from phase line 1 and the even stages from phase line 2, each line driven by an su_clkbuf_4 from its die pin (chain_phase1, chain_phase2). A line carries 32 GATE pins and 28 to 35 fF of routed wire, 133 to 140 fF in all at ss, and the su130 Liberty gives its rise slew at ss as 0.47 ns (at a 0.1 ns input slew), inside the 1 ns grid of the latch's tables. With both lines high the chain is a transparent delay line, and with two non-overlapping phases it shifts as a 32-bit register, each odd and even pair one bit. Stage 1's D comes from an su_mux2_1, which takes chain_in, or at select code 9 (the loop mode) the output of an su_nor2_1 on stage 64's Q and the inverted loop enable. The loop so holds exactly one inversion, and while the loop enable (ring_enable at code 9) is low, the chain's input is held low. Stage 64 drives chain_out through an su_clkbuf_4, and through an su_inv_1 a ripple counter of eight stages like the rings', whose output reaches ring_out at code 9.
 
 `make chains` writes the chain's description (`build/chains/chain64.toml`) from the die's extraction: the phase line and routed wire of each stage, the wires of both phase lines, of the input, feedback, buffer and counter nets, and the loop's inversion count. It is committed under `chains/`, and sign-off holds it to the rebuilt one. The reader refuses an even inversion count, a missing phase line, a stage on the wrong line or without its wire, and any garbled entry.
 
