@@ -2,15 +2,13 @@
 # chain.py  chain64: latch delay chain, shift register and loop
 # ----------------------------------------------------------------------------
 
-import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from su130.directions import DIRECTIONS
 from su130.structures.netlist import Module, NetlistError
-from su130.structures.ring import DIVIDER, ROUTED, add_counter, counter_wires
+from su130.structures.ring import DIVIDER, ROUTED, add_counter, capacitance, counter_wires, load
 from su130.structures.spef import SpefError, read_spef
 
 GENERATOR = "src/su130/structures/chain.py"
@@ -177,26 +175,11 @@ def description(chain):
 
 
 def _number(path, key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ChainError(f"{path}: {key} is not a number: {value!r}")
-    if value < 0:
-        raise ChainError(f"{path}: {key} is negative: {value}")
-    return float(value)
+    return capacitance(path, key, value, ChainError)
 
 
 def read_description(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ChainError(f"{path}: no chain description")
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise ChainError(f"{path}: {error}") from None
-    missing = sorted(KEYS - set(data))
-    unknown = sorted(set(data) - KEYS)
-    if missing or unknown:
-        raise ChainError(f"{path}: missing keys {missing}, unknown keys {unknown}")
+    data = load(path, KEYS, "chain", ChainError)
     if data["chain"] != NAME or data["cell"] != LATCH:
         raise ChainError(f"{path}: not a description of {NAME} of {LATCH}")
     if not isinstance(data["wires"], str):

@@ -146,27 +146,34 @@ def description(ring):
     return "\n".join(lines)
 
 
-def _number(path, key, value):
+def capacitance(path, key, value, error=RingError):
+    """A description's wire capacitance, a finite number of at least 0."""
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise RingError(f"{path}: {key} is not a number: {value!r}")
+        raise error(f"{path}: {key} is not a number: {value!r}")
     if value < 0:
-        raise RingError(f"{path}: {key} is negative: {value}")
+        raise error(f"{path}: {key} is negative: {value}")
     return float(value)
 
 
-def read_description(path):
+def load(path, keys, kind, error=RingError):
+    """A description's TOML table, with exactly the given keys."""
     path = Path(path)
     if not path.is_file():
-        raise RingError(f"{path}: no ring description")
+        raise error(f"{path}: no {kind} description")
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise RingError(f"{path}: {error}") from None
-    missing = sorted(KEYS - set(data))
-    unknown = sorted(set(data) - KEYS)
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: {problem}") from None
+    missing = sorted(keys - set(data))
+    unknown = sorted(set(data) - keys)
     if missing or unknown:
-        raise RingError(f"{path}: missing keys {missing}, unknown keys {unknown}")
+        raise error(f"{path}: missing keys {missing}, unknown keys {unknown}")
+    return data
+
+
+def read_description(path):
+    data = load(path, KEYS, "ring")
     for key in ("ring", "cell", "wires"):
         if not isinstance(data[key], str):
             raise RingError(f"{path}: {key} is not a string")
@@ -189,10 +196,10 @@ def read_description(path):
         known = cell == ENABLE if number == 0 else cell in ROLES
         if not known:
             raise RingError(f"{path}: stage {number} is an unknown loop cell {cell!r}")
-        stages.append(Stage(cell, _number(path, f"stage {number} wire_ff", entry["wire_ff"])))
+        stages.append(Stage(cell, capacitance(path, f"stage {number} wire_ff", entry["wire_ff"])))
     return Ring(data["ring"], data["cell"], divider, data["wires"],
-                _number(path, "buffer_wire_ff", data["buffer_wire_ff"]),
-                _number(path, "divider_wire_ff", data["divider_wire_ff"]), tuple(stages))
+                capacitance(path, "buffer_wire_ff", data["buffer_wire_ff"]),
+                capacitance(path, "divider_wire_ff", data["divider_wire_ff"]), tuple(stages))
 
 
 # ----------------------------------------------------------------------------
