@@ -8,7 +8,8 @@ from pathlib import Path
 
 from su130.directions import DIRECTIONS
 from su130.structures.netlist import Module, NetlistError
-from su130.structures.ring import DIVIDER, ROUTED, add_counter, capacitance, counter_wires, load
+from su130.structures.ring import (DIVIDER, ROUTED, add_counter, capacitance, counter_wires,
+                                   load, routed_cap)
 from su130.structures.spef import SpefError, read_spef
 
 GENERATOR = "src/su130/structures/chain.py"
@@ -122,14 +123,8 @@ def verilog(chain):
 
 
 def routed(chain, caps):
-    """The chain with each wire taken from the die's extracted capacitance
-    (fF by net name), whose nets carry the chain's name as a prefix."""
-    def cap(net):
-        key = f"{chain.name}_{net}"
-        if key not in caps:
-            raise ChainError(f"{chain.name}: net {key} has no routed capacitance in the die's "
-                             f"extraction")
-        return caps[key]
+    """The chain with each wire taken from the die's extracted capacitance."""
+    cap = routed_cap(chain.name, caps, ChainError)
 
     stages = tuple((line, cap(stage_net(index)))
                    for index, (line, _) in enumerate(chain.stages, 1))

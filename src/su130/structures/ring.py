@@ -273,15 +273,21 @@ def verilog(ring):
         raise RingError(str(error)) from None
 
 
-def routed(ring, caps):
-    """The ring with each wire taken from the die's extracted capacitance
-    (fF by net name), whose nets carry the ring's name as a prefix."""
+def routed_cap(prefix, caps, error=RingError):
+    """Lookup of a structure's net in the die's extracted capacitance (fF by
+    net name), whose nets carry the structure's name as a prefix."""
     def cap(net):
-        key = f"{ring.name}_{net}"
+        key = f"{prefix}_{net}"
         if key not in caps:
-            raise RingError(f"{ring.name}: net {key} has no routed capacitance in the die's "
-                            f"extraction")
+            raise error(f"{prefix}: net {key} has no routed capacitance in the die's "
+                        f"extraction")
         return caps[key]
+    return cap
+
+
+def routed(ring, caps):
+    """The ring with each wire taken from the die's extracted capacitance."""
+    cap = routed_cap(ring.name, caps)
 
     stages = tuple(Stage(stage.cell, cap(loop_net(index)))
                    for index, stage in enumerate(ring.stages))
