@@ -233,7 +233,8 @@ def check_reach(module, select):
     """Each code of the table enables its own structure alone and brings it
     to ring_out, and every other code enables none. ring_enable low enables
     none. A mode is set at its own code alone, whatever ring_enable holds."""
-    for code, (enabled, out, modes) in reached(module, select).items():
+    levels = {True: reached(module, select), False: reached(module, select, on=False)}
+    for code, (enabled, out, modes) in levels[True].items():
         if code in select:
             name = select[code]
             if enabled != [name]:
@@ -245,7 +246,7 @@ def check_reach(module, select):
         elif enabled:
             raise DieError(f"{NAME}: unused select code {code} enables {enabled}")
     for on in (True, False):
-        for code, (enabled, _, modes) in reached(module, select, on).items():
+        for code, (enabled, _, modes) in levels[on].items():
             if not on and enabled:
                 raise DieError(f"{NAME}: {ENABLE} low still enables {enabled} at code {code}")
             wanted = [select[code]] if select.get(code) in MODES else []
