@@ -26,8 +26,8 @@ TYPICAL     := build/lib/su130__tt_025C_1v80.lib
 VERILOG     := $(CELLS:%=build/verilog/%.v)
 
 DIE         := build/die/su_testdie
-STRUCTURE   := $(addprefix src/su130/structures/,die.py ring.py chain.py netlist.py) \
-               src/su130/directions.py
+STRUCTURE   := $(addprefix src/su130/structures/,die.py ring.py chain.py array.py scan_flop.py \
+                 netlist.py array8x8.toml) cells/composite/scan_flop.spice src/su130/directions.py
 RINGS       := build/rings/.done
 CHAINS      := build/chains/.done
 

@@ -8,8 +8,9 @@ from pathlib import Path
 import pytest
 
 from su130.structures import bench_page
-from su130.structures.bench_page import (PageError, chain_figures, chain_page, committed_commit,
-                                         corners_of, figures, ring_page)
+from su130.structures.bench_page import (PageError, array_page, chain_figures, chain_page,
+                                         committed_commit, corners_of, figures, ring_page,
+                                         scan_figures)
 from su130.structures.chain import read_description as read_chain
 from su130.structures.ring import read_description
 
@@ -132,6 +133,7 @@ def write_pages(folder, benches, monkeypatch):
         text = ring_page(cell, "rings", benches, CORNERS, "abc1234")
         (folder / f"ring_{cell}.rst").write_text(text)
     (folder / "chain64.rst").write_text(chain_page("chains", benches, CORNERS, "abc1234"))
+    (folder / "array8x8.rst").write_text(array_page(benches, CORNERS, "abc1234"))
 
 
 def test_check_of_two_rings(tmp_path, benches, monkeypatch):
@@ -197,3 +199,42 @@ def test_chain_page_names_the_loop_code_and_settling_time():
     text = chain_page("chains", CASES / "bench", CORNERS, "abc1234")
     assert "code 9" in text and "25 ns" in text
     assert "at commit abc1234." in text
+
+
+# ----------------------------------------------------------------------------
+# array8x8
+# ----------------------------------------------------------------------------
+
+def test_scan_flop_figures_at_every_corner():
+    found = scan_figures(CASES / "bench", CORNERS)
+    assert found["ff_n40C_1v95"]["hold_margin_ns"] == 0.221
+    assert {entry["errors"] for entry in found.values()} == {0}
+
+
+def test_scan_flop_bench_that_stopped_fails(benches):
+    log(benches, "scan_flop", "ss_100C_1v60").write_text("errors = 2\n")
+    with pytest.raises(PageError, match="no clk_q_rise_ns, clk_q_fall_ns, hold_margin_ns"):
+        scan_figures(benches, CORNERS)
+
+
+def test_scan_flop_bench_missing_fails(benches):
+    log(benches, "scan_flop", "tt_025C_1v80").unlink()
+    with pytest.raises(PageError, match="no bench output of scan_flop at tt_025C_1v80"):
+        scan_figures(benches, CORNERS)
+
+
+def test_array_page_gives_the_map_and_the_clock_rate():
+    text = array_page(CASES / "bench", CORNERS, "abc1234")
+    assert "0    su_dlxtp_1    su_dlclkp_1   su_dlxtn_1" in text
+    assert "bench clock of 10 MHz" in text
+    assert "ff_n40C_1v95  1.95     -40              0       0.301" in text
+
+
+def test_check_fails_on_a_changed_scan_flop_figure(tmp_path, benches, monkeypatch, capsys):
+    pages = tmp_path / "pages"
+    write_pages(pages, benches, monkeypatch)
+    monkeypatch.setattr(bench_page, "RINGS", {"su_dlrtp_1": 2, "su_dlclkp_1": 7})
+    path = log(benches, "scan_flop", "ff_n40C_1v95")
+    path.write_text(path.read_text().replace("0.221", "0.222"))
+    assert check(pages, benches) == 1
+    assert "+ff_n40C_1v95" in capsys.readouterr().out

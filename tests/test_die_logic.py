@@ -51,6 +51,7 @@ def test_chain_shifts_delays_and_loops_on_the_die(tmp_path):
 def test_swapped_phase_lines_fail_the_shift(tmp_path):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "src", copy / "src")
+    shutil.copytree(ROOT / "cells", copy / "cells")
     run("patch", "-p1", "--quiet", "-i", str(FAULT), cwd=copy)
     work = tmp_path / "work"
     work.mkdir()

@@ -6,7 +6,9 @@ import sys
 from pathlib import Path
 
 from su130.directions import DIRECTIONS
+from su130.structures import array as arrays
 from su130.structures import chain as chains
+from su130.structures.scan_flop import ScanFlopError
 from su130.structures import ring as rings
 from su130.structures.netlist import Module, NetlistError
 
@@ -43,6 +45,23 @@ MODES      = {chains.NAME}
 CHAIN_IN  = "chain_in"
 CHAIN_OUT = "chain_out"
 PHASES    = ("chain_phase1", "chain_phase2")
+
+# array8x8's pins. Its address bits 0 to 3 are the ring select pins, which
+# select no ring while ring_enable is low.
+ARRAY_PINS = {
+    **{arrays.address_pin(bit): f"ring_select{bit}" for bit in range(BITS)},
+    arrays.address_pin(4): "array_address4",
+    arrays.address_pin(5): "array_address5",
+    "data":        "array_data",
+    "write":       "array_write",
+    "clock":       "array_clock",
+    "reset_b":     "array_reset_b",
+    "sce":         "array_sce",
+    "scan_enable": "scan_enable",
+    "scan_clock":  "scan_clock",
+    "scan_in":     "scan_in",
+    "scan_out":    "scan_out",
+}
 
 # Predecode pairs of select bits, low bit first. Each code's enable is the
 # AND of one line of each pair and ring_enable.
@@ -276,14 +295,15 @@ def count_pins(module):
     return pins
 
 
-def die(select=SELECT, cells=tuple(DIRECTIONS)):
+def die(select=SELECT, cells=tuple(DIRECTIONS), array=None):
     """The die's netlist, with every su130 row cell in it."""
     logic = selection(select)
     check_reach(logic, select)
-    result = Module(NAME, DIRECTIONS,
-                    inputs=[ENABLE] + [select_pin(bit) for bit in range(BITS)]
-                    + [CHAIN_IN, *PHASES],
-                    outputs=[OUTPUT, CHAIN_OUT])
+    array = array or arrays.design()
+    inputs = [ENABLE] + [select_pin(bit) for bit in range(BITS)] + [CHAIN_IN, *PHASES]
+    inputs += [ARRAY_PINS[pin] for pin in arrays.INPUTS if ARRAY_PINS[pin] not in inputs]
+    result = Module(NAME, DIRECTIONS, inputs=inputs,
+                    outputs=[OUTPUT, CHAIN_OUT] + [ARRAY_PINS[pin] for pin in arrays.OUTPUTS])
     ring_cells = {rings.name(cell): cell for cell in rings.RINGS}
     for structure in select.values():
         if structure == chains.NAME:
@@ -296,6 +316,7 @@ def die(select=SELECT, cells=tuple(DIRECTIONS)):
             ring = rings.design(ring_cells[structure])
             ports = {"enable": enable(structure), "divided": divided(structure)}
             place(result, rings.module(ring), ring.name, ports)
+    place(result, array, array.name, ARRAY_PINS)
     for instance in logic.instances:
         result.add(instance.name, instance.cell, **instance.pins)
 
@@ -317,7 +338,7 @@ def main(argv):
         return 2
     try:
         text = die().verilog(GENERATOR)
-    except DieError as error:
+    except (DieError, arrays.ArrayError, ScanFlopError) as error:
         print(f"die: {error}", file=sys.stderr)
         return 1
     path = Path(argv[1])

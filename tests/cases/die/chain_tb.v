@@ -15,16 +15,28 @@ module chain_tb;
     wire       chain_out;
 
     su_testdie die (
-        .ring_enable  (ring_enable),
-        .ring_select0 (select[0]),
-        .ring_select1 (select[1]),
-        .ring_select2 (select[2]),
-        .ring_select3 (select[3]),
-        .chain_in     (chain_in),
-        .chain_phase1 (phase1),
-        .chain_phase2 (phase2),
-        .ring_out     (ring_out),
-        .chain_out    (chain_out)
+        .ring_enable    (ring_enable),
+        .ring_select0   (select[0]),
+        .ring_select1   (select[1]),
+        .ring_select2   (select[2]),
+        .ring_select3   (select[3]),
+        .chain_in       (chain_in),
+        .chain_phase1   (phase1),
+        .chain_phase2   (phase2),
+        // array8x8 idle
+        .array_address4 (1'b0),
+        .array_address5 (1'b0),
+        .array_data     (1'b0),
+        .array_write    (1'b0),
+        .array_clock    (1'b0),
+        .array_reset_b  (1'b0),
+        .array_sce      (1'b0),
+        .scan_enable    (1'b0),
+        .scan_clock     (1'b0),
+        .scan_in        (1'b0),
+        .ring_out       (ring_out),
+        .chain_out      (chain_out),
+        .scan_out       ()
     );
 
     localparam [31:0] PATTERN = 32'hC5A3_0F96;

@@ -1,0 +1,19 @@
+* scan_flop schematic
+* ----------------------------------------------------------------------------
+* scan_flop.spice  Scan flip-flop of su130 cells, rising edge
+* ----------------------------------------------------------------------------
+
+* D is captured while SCE is low and SCD shifted in while it is high, on the
+* rising edge of CLK. Each instance lists its nets in the port order of the
+* cell's own schematic.
+.subckt scan_flop D SCD SCE CLK VGND VNB VPB VPWR Q
+
+* input select
+Xselect D SCD SCE VGND VNB VPB VPWR d su_mux2_1
+
+* master, open while CLK is low
+Xmaster d CLK VGND VNB VPB VPWR m su_dlxtn_1
+
+* slave, open while CLK is high
+Xslave m CLK VGND VNB VPB VPWR Q su_dlxtp_1
+.ends
