@@ -21,12 +21,13 @@ cells of the library (every one on c4m-flexcell but su_sdlclkp_1, which is
 drawn by the project's strip builder), a routed block of these cells, and
 their characterisation with Liberty at three corners and Verilog models are
 built, and so is the comparison of every cell with the kit's hs and hd cells.
-The nine rings and chain64 are routed on the test die su_testdie with their
-select decode and output multiplexer, and simulated at every corner with the
-die's routed wire capacitance, and each ring's period is compared with the sum
-of its Liberty arcs. The array, the die's timing, some faults and the second
-extractor are not built, and each of them stands in ``signoff/pending`` until
-it is.
+The nine rings, chain64 and array8x8 are routed on the test die su_testdie
+with their select decode and output multiplexer. The rings and chain64 are
+simulated at every corner with the die's routed wire capacitance, and each
+ring's period is compared with the sum of its Liberty arcs. The array's scan
+flip-flop is simulated at every corner, and the array is written and scanned
+out at gate level. The die's timing, some faults and the second extractor are
+not built, and each of them stands in ``signoff/pending`` until it is.
 A row whose test belongs to one of these parts names the part that will carry
 it.
 
@@ -212,7 +213,8 @@ Findings) are listed below with the fix taken into revision 2.
 ============================
 
 The cases of the second review are listed below. The fixes of R2-1 and R2-2
-are built with the rings and chain64, and R2-3 is built for chain64 only.
+are built with the rings and chain64, and the gate-level half of R2-3 with
+chain64 and the array.
 R2-4 comes from the probe of
 c4m-flexcell that the second review records, and its fix is built.
 
@@ -271,9 +273,15 @@ c4m-flexcell that the second review records, and its fix is built.
      - The gate-level test of chain64 on the die (``tests/test_die_logic.py``),
        which shifts a word and its inverse through the chain, passes an edge
        in delay mode and runs the loop, and fails on a copy whose stages 31
-       and 32 swap their phase lines. The array's half of the test and the
-       die's timing are listed in ``signoff/pending`` (logic:die_scan and
-       timing:die).
+       and 32 swap their phase lines. The gate-level test of the array
+       (``tests/test_array_logic.py``), which writes a checkerboard, its
+       inverse and a walking one into every cell and scans each out, and
+       fails on a copy of the netlist whose row 2 and row 5 decoders swap
+       their outputs (``tests/faults/array_row_swap.patch``) and on one whose
+       scan flip-flop of address 5 has its select tied high. Both passed, and
+       both faults were caught, in the pytest stage of ``.ci/run`` at commit
+       CIRUN. The die's timing is listed in ``signoff/pending``
+       (timing:die).
    * - R2-4
      - The reason first given for drawing the cells without c4m-flexcell (its
        cells on a 3.33 um canvas carry in-cell taps with gate poly over a tap
@@ -298,9 +306,8 @@ c4m-flexcell that the second review records, and its fix is built.
 ===================================
 
 The review of revision 5 ("Design review of the architecture", section 4)
-found the cases below. R3-1 and R3-3 belong to the array and to the die's
-timing, which are not built yet, and are listed in ``signoff/pending`` with
-those parts.
+found the cases below. R3-3 belongs to the die's timing, which is not built
+yet, and is listed in ``signoff/pending`` with it.
 
 .. list-table::
    :header-rows: 1
@@ -311,6 +318,23 @@ those parts.
      - severity
      - fix
      - covered by
+   * - R3-1
+     - All 32 clock gates of array8x8 take CLK from one test clock, and a
+       clock gate keeps its enable only while CLK is high. Writing one gate
+       lowers that clock and opens all 32 latches, which reload from the data
+       line or a decoded 0, so at least 15 of 32 bits of a checkerboard read
+       back wrong.
+     - high
+     - Each clock gate's CLK is an su_nand2_1 of its true row and column
+       selects, and the row selects carry the write strobe and the inverted
+       test clock, so CLK is the test clock ORed with the gate's inverted
+       write select. The address changes only while the test clock is high.
+     - The rewrite case of the gate-level array test
+       (``tests/test_array_logic.py``), which writes a checkerboard, rewrites
+       one clock gate of each type and scans out all 64 cells, the other 63
+       unchanged, in the pytest stage of ``.ci/run`` at commit CIRUN. The
+       generator's decode check refuses an array in which any cell opens
+       with the test clock high.
    * - R3-2
      - ngspice starts the chain64 loop bench from its operating point, which
        with the loop enable low is already the settled chain. The chain delay
@@ -345,7 +369,7 @@ those parts.
        period (25 ns of settling and 64 ns after the enable), every bench
        runs in its own process, the R2-2 case runs 2 ns, and the README keeps
        a measured CI time on 2 cores for each stage.
-     - The README's CI time table (section 9), from ``.ci/run`` at commit
+     - The README's CI time table (section 10), from ``.ci/run`` at commit
        4dbe8ad, 2276 s on 2 cores.
 
 
@@ -384,7 +408,7 @@ found within budget) and found no fault in them.
    * - die pins
      - 21 of 24 signal pins, with select lines common to the structures
      - The die netlist, which refuses more than 24 signal pins. With the
-       rings and chain64 the die has 10.
+       rings, chain64 and array8x8 the die has 21.
    * - port-swap faults and psdm fault
      - caught as wired (logic:su_dlxtp_1, logic:su_dlclkp_1, lvs:su_inv_1)
      - The ``[[fault]]`` entries of ``signoff/su130.toml``, which sign-off

@@ -151,19 +151,29 @@ The template is one table in `src/su130/template.py`, read from the platform's t
 
 ## 5 Test die
 
-The test die su_testdie is one block on the sky130hs platform that holds the nine ring oscillators of section 6 and the 64-stage latch chain chain64 of section 7, a decode that enables one ring or the chain's loop at a time, and a multiplexer that brings that structure's divided output to one pin. array8x8 is not on it yet. Its structural Verilog is written by `src/su130/structures/die.py` from the ring generator's netlists, with each ring's instances and inner nets prefixed by the ring's name (`ring_su_inv_1_stage3`, `ring_su_inv_1_ring3`), so that no synthesis maps anything inside the structures. Every transistor on the die is in an su130 cell, and the generator stops with an error when a row cell of the library has no place on the die or when the die has more than 24 signal pins.
+The test die su_testdie is one block on the sky130hs platform that holds the nine ring oscillators of section 6, the 64-stage latch chain chain64 of section 7 and the addressable array array8x8 of section 8, with a decode that enables one ring or the chain's loop at a time and a multiplexer that brings that structure's divided output to one pin. Its structural Verilog is written by `src/su130/structures/die.py` from the structure generators' netlists, with each structure's instances and inner nets prefixed by the structure's name (`ring_su_inv_1_stage3`, `ring_su_inv_1_ring3`, `array8x8_scan5_master`), so that no synthesis maps anything inside the structures. Every transistor on the die is in an su130 cell, and the generator stops with an error when a row cell of the library has no place on the die or when the die has more than 24 signal pins.
 
-The die's signal pins are listed below with their use in each mode: a ring running, and chain64 in its delay, shift and loop modes. Supplies are VDD and VSS on the met5 straps of the platform's power grid.
+The die's signal pins are listed below with their use in each mode: a ring running, chain64 in its delay, shift and loop modes, and array8x8 (section 8) while a cell is written, captured or shifted out. Supplies are VDD and VSS on the met5 straps of the platform's power grid.
 
-| pin | direction | ring | chain delay | chain shift | chain loop |
-|---|---|---|---|---|---|
-| ring_enable | input | high runs the selected ring, low holds every ring at rest | low | low | low while the chain settles, then high |
-| ring_select0 to ring_select3 | input | the ring's code, ring_select0 the low bit | any code but 9 | any code but 9 | code 9 |
-| chain_in | input | not used | the edge to pass | the data bit | not used |
-| chain_phase1 | input | not used | high | pulsed first for each bit | high |
-| chain_phase2 | input | not used | high | pulsed second for each bit | high |
-| ring_out | output | the ring's frequency over 256, driven by an su_clkbuf_4 | as the code gives | as the code gives | the loop frequency over 256 |
-| chain_out | output | not used | chain_in after 64 stages, driven by an su_clkbuf_4 | the bit set 31 steps before the last | the loop |
+| pin | direction | ring | chain delay | chain shift | chain loop | array |
+|---|---|---|---|---|---|---|
+| ring_enable | input | high runs the selected ring, low holds every ring at rest | low | low | low while the chain settles, then high | low |
+| ring_select0 to ring_select3 | input | the ring's code, ring_select0 the low bit | any code but 9 | any code but 9 | code 9 | address bits 0 to 3 while writing, else any |
+| chain_in | input | not used | the edge to pass | the data bit | not used | not used |
+| chain_phase1 | input | not used | high | pulsed first for each bit | high | not used |
+| chain_phase2 | input | not used | high | pulsed second for each bit | high | not used |
+| array_address4, array_address5 | input | not used | not used | not used | not used | address bits 4 and 5 while writing |
+| array_data | input | not used | not used | not used | not used | the bit to write |
+| array_write | input | low | low | low | low | high while writing, low to capture and shift |
+| array_clock | input | high | high | high | high | low for the write itself, else high |
+| array_reset_b | input | high | high | high | high | high, low clears every su_dlrtp_1 of the array |
+| array_sce | input | low | low | low | low | low, high makes every su_sdlclkp_1 written latch 1 |
+| scan_enable | input | not used | not used | not used | not used | low to capture, high to shift |
+| scan_clock | input | low | low | low | low | one rising edge to capture, one for each bit shifted |
+| scan_in | input | not used | not used | not used | not used | the bit that enters behind address 63 |
+| ring_out | output | the ring's frequency over 256, driven by an su_clkbuf_4 | as the code gives | as the code gives | the loop frequency over 256 | as the code gives |
+| chain_out | output | not used | chain_in after 64 stages, driven by an su_clkbuf_4 | the bit set 31 steps before the last | the loop | not used |
+| scan_out | output | not used | not used | not used | not used | address 0 after a capture, the next address after each shift, driven by an su_clkbuf_4 |
 
 The select codes are listed below. Codes 10 to 15 enable nothing. ring_out then holds the level at which the divider of ring_su_dlclkp_2 rests for the even codes, and that of chain64 for the odd ones.
 
@@ -177,35 +187,35 @@ The select codes are listed below. Codes 10 to 15 enable nothing. ring_out then 
 
 ring_select is predecoded in two pairs of bits by su_nor2_1 gates on the select bits and their su_inv_1 complements. Each structure's enable is an su_nand2_1 of its two lines followed by an su_nor2_1 with the inverted ring_enable, so it drives RESET_B of a ring's enable stage high only for its own code while ring_enable is high. chain64 also takes its loop mode from code 9 alone (the su_nand2_1 output inverted), so that with ring_enable low the loop's input is held low. The output multiplexer is a tree of nine su_mux2_1 on ring_select, with the high bit at the root. The generator evaluates the decode and the tree for all 16 codes and refuses a die in which a code of the table enables another structure or none, brings another structure's output to ring_out, sets the loop mode at another code, or in which an unused code or a low ring_enable enables a structure. It also refuses a select table in which a code is out of range or names no structure of the die, two codes reach one structure, or a structure has no code. The netlist writer refuses a name that is both an instance and a net, which Verilog does not allow.
 
-The die is placed and routed by OpenROAD with `flow/route.tcl` on the sky130hs platform, using the platform's technology LEF, track, tap and PDN scripts, and its tap and fill cells only. The floorplan is in `flow/su_testdie.mk`, a 110 um by 110 um die with a 100 um by 100 um core at a placement density of 0.6. OpenROAD runs on 2 threads on every machine, because its placement and routing can change with the thread count and the ring and chain descriptions taken from the route are committed. `make route-check`, which `make check` runs, routes the same netlist a second time into `build/die_repeat` and fails unless it writes the same ring and chain descriptions. Placement is driven by wirelength only and no timing is run on the die yet. After routing, the script extracts the wires with OpenROAD's `extract_parasitics` and the platform's `rcx_patterns.rules`, and writes `build/die/su_testdie.spef`.
+The die is placed and routed by OpenROAD with `flow/route.tcl` on the sky130hs platform, using the platform's technology LEF, track, tap and PDN scripts, and its tap and fill cells only. The floorplan is in `flow/su_testdie.mk`, a 160 um by 160 um die with a 150 um by 150 um core at a placement density of 0.6. OpenROAD runs on 2 threads on every machine, because its placement and routing can change with the thread count and the ring and chain descriptions taken from the route are committed. `make route-check`, which `make check` runs, routes the same netlist a second time into `build/die_repeat` and fails unless it writes the same ring and chain descriptions. Placement is driven by wirelength only and no timing is run on the die yet. After routing, the script extracts the wires with OpenROAD's `extract_parasitics` and the platform's `rcx_patterns.rules`, and writes `build/die/su_testdie.spef`.
 
-The routed die holds 1,137 instances: 468 su130 cells (6,480 um2, two thirds of the core), 108 `sky130_fd_sc_hs__tapvpwrvgnd_1` and 561 fill cells. It has 10 signal pins of the 24 allowed.
+The routed die holds 2,456 instances: 866 su130 cells (12,167 um2, 54 % of the core), 230 `sky130_fd_sc_hs__tapvpwrvgnd_1` and 1,360 fill cells. It has 21 signal pins of the 24 allowed.
 
 The GDS is streamed by `src/su130/stream.py` in klayout.db from the routed DEF, the su130 GDS and the platform GDS. Only the layer map is taken from the platform's KLayout technology file, because this KLayout does not read its purpose suffixes and its LEF paths count from the DEF's folder. The LEF files are given by whole path, the top-level pins are copied from the pin purpose to the drawing purpose, and any reader warning, empty cell or missing via ends the stream with an error. `signoff run` judges the die in its routed check (DRC in Magic and KLayout, and LVS against the generator's netlist).
 
-`make wire-check` (`python -m su130.structures.wires`) compares the extracted capacitance of the ring net with the longest route with a hand figure, its routed length on each layer from the DEF times the platform's capacitance per um for that layer (`setRC.tcl`). It fails when the two differ by more than a factor of 1.5 either way, so a factor of 2 in the extraction or in the reading of its units is caught, unless `signoff/pending` lists the net as `wire:NET`, and it also fails on such a row whose net is not out of range. With the rings alone (commit ab5d90a) the net was ring_su_sdlclkp_1_hi (22.84 um of met1 and 20.68 um of met2), with 6.755 fF by hand and 6.175 fF extracted, a ratio of 0.914. With chain64 on the die (commit eb947d3) it is the decode net ring_su_sdlclkp_1_enable, 42.24 of its 46.91 um on met3, with 9.778 fF by hand and 5.601 fF extracted, a ratio of 0.573. That is a listed miss: setRC.tcl gives met3 0.215 fF/um, a correlation over whole designs and the highest of its layers, and the hand figure has no value for a lone met3 wire yet.
+`make wire-check` (`python -m su130.structures.wires`) compares the extracted capacitance of the ring net with the longest route with a hand figure, its routed length on each layer from the DEF times the platform's capacitance per um for that layer (`setRC.tcl`). It fails when the two differ by more than a factor of 1.5 either way, so a factor of 2 in the extraction or in the reading of its units is caught, unless `signoff/pending` lists the net as `wire:NET`, and it also fails on such a row whose net is not out of range. With the rings alone (commit ab5d90a) the net was ring_su_sdlclkp_1_hi (22.84 um of met1 and 20.68 um of met2), with 6.755 fF by hand and 6.175 fF extracted, a ratio of 0.914. With chain64 on the die (commit eb947d3) it is the decode net ring_su_sdlclkp_1_enable, 42.24 of its 46.91 um on met3, with 9.778 fF by hand and 5.601 fF extracted, a ratio of 0.573. That was a listed miss, because setRC.tcl gives met3 0.215 fF/um, a correlation over whole designs and the highest of its layers. With array8x8 on the die as well (commit 3403479) the net is ring_su_sdlclkp_1_hi again, 18.36 um of met1, 24.82 um of met2 and 6.24 um of met3, with 7.887 fF by hand and 6.645 fF extracted, a ratio of 0.842, so `signoff/pending` no longer lists a wire. The hand figure still has no value of its own for a lone met3 wire.
 
 ## 6 Ring oscillators
 
 `src/su130/structures/ring.py` builds one ring oscillator for each of the nine cells with a signal path. Each loop holds copies of the cell under test and is closed through an su_dlrtp_1 enable stage, whose RESET_B is the ring's `enable` input and whose GATE is tied high, so that a disabled ring rests with every loop net at a known level. An su_conb_1 holds the latches under test transparent and the clock gates enabled (GATE high, GATE_N and SCE low). A loop of cells that do not invert holds one su_inv_1, placed right before D of the enable stage, so that every clock gate sees CLK low while the ring is disabled and its latch loads GATE. The enable stage's output is buffered by an su_inv_1, which clocks a ripple counter of eight stages. Each stage is an su_dlxtn_1 and su_dlxtp_1 pair fed back through an su_inv_1, and the last one drives the ring's `divided` output at the ring frequency over 256.
 
-`make rings` writes each ring's description (`build/rings/ring_CELL.toml`) from the die's extraction. The description lists the loop stages from the enable stage round to its D input, with the routed capacitance of each stage's output net, then that of the buffer's output net and the largest of the divider's nets, which the bench puts on every divider net that it simulates. The descriptions are committed under `rings/`, and sign-off holds them to the rebuilt ones. The writer stops when a stage's net has no routed capacitance, and the SPEF reader (`src/su130/structures/spef.py`) stops on any line that it cannot place. The routed loop nets carry 0.06 to 3.34 fF on the die with chain64 (commit eba31e1). The inverter rings average 0.60 and 0.40 fF a net, against the 0.67 fF that every net was given before the die was routed, and the latch rings, whose cells are wider, 1.36 and 1.40 fF.
+`make rings` writes each ring's description (`build/rings/ring_CELL.toml`) from the die's extraction. The description lists the loop stages from the enable stage round to its D input, with the routed capacitance of each stage's output net, then that of the buffer's output net and the largest of the divider's nets, which the bench puts on every divider net that it simulates. The descriptions are committed under `rings/`, and sign-off holds them to the rebuilt ones. The writer stops when a stage's net has no routed capacitance, and the SPEF reader (`src/su130/structures/spef.py`) stops on any line that it cannot place. The routed loop nets carry 0.06 to 3.23 fF on the die with chain64 and array8x8 (commit 3403479). The inverter rings average 0.60 and 0.87 fF a net, against the 0.67 fF that every net was given before the die was routed, and the latch rings, whose cells are wider, 1.48 and 1.36 fF.
 
 Each ring has a command bench in `signoff/su130.toml` (`python -m su130.structures.ring_bench`), which sign-off runs at every corner on its own extracted cell netlists. The bench simulates the loop and the buffer for 24 ns after the enable and judges the last 16 ns. It prints the swing of the least-swinging loop net in percent of the supply, the period between rising mid-rail crossings of the enable stage's output, and the divided frequency, which is the ring frequency over 256 by construction. For ring_su_dlrtp_1, the fastest ring at ff, the bench is given `--divider` and also simulates the first two divider stages (the second as the first's load) for 48 ns, judging the last 32 ns, and prints the first stage's frequency over the ring's. A ring that stops prints its swing alone. A ring that holds clock gates is run twice, with their latches set to 0 (`start0_`) and to 1 (`start1_`) before the enable. The specification rows ask for a swing of at least 80 % at every corner, a tt period between 1 and 3 ns, a divided frequency under 25 MHz at ff, and the first divider stage at half the ring frequency of ring_su_dlrtp_1 at ff.
 
-The rings and their figures are listed below, from the bench output of each ring and corner in `signoff run signoff/su130.toml --only spec` at commit eba31e1, on the routed wires of su_testdie with chain64 on it. The clock-gate rows are those of latches set to 0.
+The rings and their figures are listed below, from the bench output of each ring and corner in `signoff run signoff/su130.toml` at commit 3403479, on the routed wires of su_testdie with chain64 and array8x8 on it. The clock-gate rows are those of latches set to 0.
 
 | ring | loop after the enable stage | period tt / ss / ff (ns) | divided tt / ss / ff (MHz) | least swing (% of VPWR) |
 |---|---|---|---|---|
-| ring_su_inv_1 | 19 su_inv_1 | 1.94 / 2.90 / 1.45 | 2.01 / 1.35 / 2.69 | 103.5 |
-| ring_su_inv_2 | 23 su_inv_2 | 1.94 / 2.89 / 1.46 | 2.01 / 1.35 / 2.67 | 103.1 |
-| ring_su_clkbuf_4 | 7 su_clkbuf_4, su_inv_1 | 1.89 / 2.83 / 1.40 | 2.07 / 1.38 / 2.80 | 103.2 |
-| ring_su_dlxtp_1 | 4 su_dlxtp_1, su_inv_1 | 2.02 / 3.20 / 1.42 | 1.93 / 1.22 / 2.74 | 103.3 |
-| ring_su_dlxtn_1 | 4 su_dlxtn_1, su_inv_1 | 2.03 / 3.21 / 1.43 | 1.93 / 1.22 / 2.74 | 103.1 |
-| ring_su_dlrtp_1 | 2 su_dlrtp_1, su_inv_1 | 1.82 / 2.90 / 1.28 | 2.14 / 1.35 / 3.06 | 103.4 |
-| ring_su_dlclkp_1 | 7 su_dlclkp_1, su_inv_1 | 2.02 / 3.05 / 1.50 | 1.93 / 1.28 / 2.60 | 102.9 |
-| ring_su_sdlclkp_1 | 7 su_sdlclkp_1, su_inv_1 | 2.09 / 3.17 / 1.55 | 1.87 / 1.23 / 2.52 | 102.8 |
-| ring_su_dlclkp_2 | 7 su_dlclkp_2, su_inv_1 | 1.88 / 2.85 / 1.39 | 2.07 / 1.37 / 2.81 | 103.2 |
+| ring_su_inv_1 | 19 su_inv_1 | 1.94 / 2.90 / 1.45 | 2.01 / 1.35 / 2.69 | 103.4 |
+| ring_su_inv_2 | 23 su_inv_2 | 2.00 / 2.99 / 1.51 | 1.95 / 1.31 / 2.58 | 103.0 |
+| ring_su_clkbuf_4 | 7 su_clkbuf_4, su_inv_1 | 1.90 / 2.84 / 1.40 | 2.06 / 1.37 / 2.78 | 103.3 |
+| ring_su_dlxtp_1 | 4 su_dlxtp_1, su_inv_1 | 2.04 / 3.22 / 1.43 | 1.92 / 1.21 / 2.72 | 103.1 |
+| ring_su_dlxtn_1 | 4 su_dlxtn_1, su_inv_1 | 2.02 / 3.21 / 1.42 | 1.93 / 1.22 / 2.74 | 103.3 |
+| ring_su_dlrtp_1 | 2 su_dlrtp_1, su_inv_1 | 1.81 / 2.88 / 1.27 | 2.16 / 1.36 / 3.08 | 103.6 |
+| ring_su_dlclkp_1 | 7 su_dlclkp_1, su_inv_1 | 2.01 / 3.03 / 1.49 | 1.94 / 1.29 / 2.62 | 103.1 |
+| ring_su_sdlclkp_1 | 7 su_sdlclkp_1, su_inv_1 | 2.14 / 3.24 / 1.58 | 1.83 / 1.21 / 2.47 | 103.1 |
+| ring_su_dlclkp_2 | 7 su_dlclkp_2, su_inv_1 | 1.91 / 2.88 / 1.41 | 2.05 / 1.35 / 2.77 | 103.2 |
 
 With the estimate of 0.67 fF on every net (`signoff run signoff/su130.toml --only spec` at commit 4198cca), the tt period of ring_su_inv_1 was 1.96 ns, and on the route of the rings alone (commit ab5d90a) 1.87 ns.
 
@@ -217,19 +227,19 @@ The swing exceeds the supply because the loop nets overshoot both rails by a few
 
 A ring agrees when its sum lies within 10 % of its extracted period. A ring that misses at tt or ss is listed in `signoff/pending` as `study:ring_vs_liberty:RING`, with both figures. The study does not fail for a miss, but it fails when that list and its result disagree either way, and when a ring cannot be timed: a missing OpenSTA, Liberty, cell or bench output, any OpenSTA error or warning, a path that does not pass every loop pin in order, or a ring whose bench printed no period. A clock placed on a latch's D input can drop that latch's D to Q delay from an OpenSTA path, so a test holds the OpenSTA sum of ring_su_dlxtp_1 at tt to a hand sum of the Liberty table values, with each stage's slew carried round the loop until it settles. Each of the four parts of the two sums agrees within 0.02 %, against the test's limit of 1 %.
 
-The figures are listed below, from `make ring-study` after `signoff run signoff/su130.toml --only spec` at commit eba31e1. Every ring agrees at both corners, so `signoff/pending` holds no row of the study. The Liberty sum lies below the extracted period in every case, by 0.2 to 3.6 %, and the rings of su_sdlclkp_1 and su_dlclkp_2 differ most (3.4 to 3.6 %).
+The figures are listed below, from `make ring-study` after `signoff run signoff/su130.toml` at commit 3403479. Every ring agrees at both corners, so `signoff/pending` holds no row of the study. The Liberty sum lies below the extracted period in every case, by 0.2 to 3.6 %, and the rings of su_sdlclkp_1 and su_dlclkp_2 differ most (3.4 to 3.6 %).
 
 | ring | tt period (ns) | tt Liberty sum (ns) | tt difference | ss period (ns) | ss Liberty sum (ns) | ss difference |
 |---|---|---|---|---|---|---|
-| ring_su_inv_1 | 1.939 | 1.914 | -1.3 % | 2.897 | 2.810 | -3.0 % |
-| ring_su_inv_2 | 1.940 | 1.925 | -0.7 % | 2.893 | 2.819 | -2.6 % |
-| ring_su_clkbuf_4 | 1.887 | 1.855 | -1.7 % | 2.833 | 2.774 | -2.1 % |
-| ring_su_dlxtp_1 | 2.022 | 2.011 | -0.5 % | 3.203 | 3.185 | -0.6 % |
-| ring_su_dlxtn_1 | 2.025 | 2.014 | -0.6 % | 3.208 | 3.188 | -0.6 % |
-| ring_su_dlrtp_1 | 1.822 | 1.819 | -0.2 % | 2.895 | 2.890 | -0.2 % |
-| ring_su_dlclkp_1 | 2.024 (start1) | 2.000 | -1.2 % | 3.050 (start1) | 3.016 | -1.1 % |
-| ring_su_sdlclkp_1 | 2.094 (start0) | 2.023 | -3.4 % | 3.171 (start0) | 3.058 | -3.6 % |
-| ring_su_dlclkp_2 | 1.883 (start0) | 1.818 | -3.5 % | 2.849 (start0) | 2.754 | -3.4 % |
+| ring_su_inv_1 | 1.940 | 1.916 | -1.2 % | 2.900 | 2.812 | -3.0 % |
+| ring_su_inv_2 | 2.004 | 1.986 | -0.9 % | 2.986 | 2.905 | -2.7 % |
+| ring_su_clkbuf_4 | 1.896 | 1.863 | -1.8 % | 2.844 | 2.784 | -2.1 % |
+| ring_su_dlxtp_1 | 2.036 | 2.025 | -0.5 % | 3.223 | 3.204 | -0.6 % |
+| ring_su_dlxtn_1 | 2.024 | 2.013 | -0.6 % | 3.206 | 3.186 | -0.6 % |
+| ring_su_dlrtp_1 | 1.811 | 1.807 | -0.2 % | 2.878 | 2.871 | -0.2 % |
+| ring_su_dlclkp_1 | 2.013 (start1) | 1.990 | -1.1 % | 3.033 (start0) | 3.003 | -1.0 % |
+| ring_su_sdlclkp_1 | 2.138 (start0) | 2.065 | -3.4 % | 3.235 (start0) | 3.119 | -3.6 % |
+| ring_su_dlclkp_2 | 1.908 (start1) | 1.841 | -3.5 % | 2.884 (start0) | 2.787 | -3.4 % |
 
 Where a period names a start state, it is that of the clock gates' latches set to 0 (start0) or to 1 (start1) before the enable.
 
@@ -239,27 +249,49 @@ Each ring has a bench page in `doc/bench/` (`ring_CELL.rst`), which gives its di
 
 ## 7 chain64
 
-`src/su130/structures/chain.py` builds chain64, 64 su_dlxtp_1 in series. The odd stages take their GATE from phase line 1 and the even stages from phase line 2, each line driven by an su_clkbuf_4 from its die pin (chain_phase1, chain_phase2). A line carries 32 GATE pins and 28 to 35 fF of routed wire, 133 to 140 fF in all at ss, and the su130 Liberty gives its rise slew at ss as 0.47 ns (at a 0.1 ns input slew), inside the 1 ns grid of the latch's tables. With both lines high the chain is a transparent delay line, and with two non-overlapping phases it shifts as a 32-bit register, each odd and even pair one bit. Stage 1's D comes from an su_mux2_1, which takes chain_in, or at select code 9 (the loop mode) the output of an su_nor2_1 on stage 64's Q and the inverted loop enable. The loop so holds exactly one inversion, and while the loop enable (ring_enable at code 9) is low, the chain's input is held low. Stage 64 drives chain_out through an su_clkbuf_4, and through an su_inv_1 a ripple counter of eight stages like the rings', whose output reaches ring_out at code 9.
+`src/su130/structures/chain.py` builds chain64, 64 su_dlxtp_1 in series. The odd stages take their GATE from phase line 1 and the even stages from phase line 2, each line driven by an su_clkbuf_4 from its die pin (chain_phase1, chain_phase2). A line carries 32 GATE pins and 29 to 31 fF of routed wire, 134 to 136 fF in all at ss, and the su130 Liberty gives its rise slew at ss as 0.46 ns (at a 0.1 ns input slew), inside the 1 ns grid of the latch's tables. With both lines high the chain is a transparent delay line, and with two non-overlapping phases it shifts as a 32-bit register, each odd and even pair one bit. Stage 1's D comes from an su_mux2_1, which takes chain_in, or at select code 9 (the loop mode) the output of an su_nor2_1 on stage 64's Q and the inverted loop enable. The loop so holds exactly one inversion, and while the loop enable (ring_enable at code 9) is low, the chain's input is held low. Stage 64 drives chain_out through an su_clkbuf_4, and through an su_inv_1 a ripple counter of eight stages like the rings', whose output reaches ring_out at code 9.
 
 `make chains` writes the chain's description (`build/chains/chain64.toml`) from the die's extraction: the phase line and routed wire of each stage, the wires of both phase lines, of the input, feedback, buffer and counter nets, and the loop's inversion count. It is committed under `chains/`, and sign-off holds it to the rebuilt one. The reader refuses an even inversion count, a missing phase line, a stage on the wrong line or without its wire, and any garbled entry.
 
 Two command benches in `signoff/su130.toml` (`python -m su130.structures.chain_bench`) run at every corner on the extracted cells and the routed wires. The loop bench stores an alternating pattern in the latches by `.ic`, raises both phase lines with the loop mode set and the loop enable low, waits 25 ns (the bench page's settling time, above the ss chain delay of about 17 ns), raises the loop enable and runs for 64 ns. It prints the least swing of the 64 stage outputs over the last 24 ns, the loop period from stage 64's rising edges, the divided frequency (the loop frequency over 256), and the least and most edges in flight over every sample after the enable. An edge in flight is a stage whose output differs from what a settled chain would give it, the first stage against the inverted last. The delay bench passes a rising and then a falling edge from stage 1's D to stage 64's Q with both lines high, and prints each delay beside the sum of the 64 D to Q delays of the su130 Liberty at the same corner, each stage at its own load and at the slew of the stage before it. The specification rows ask for a swing of at least 80 %, exactly one edge in flight at every corner, and a divided frequency under 25 MHz at ff. The delay figures are stretch rows that gate nothing.
 
-The figures are listed below, from `signoff run signoff/su130.toml --only spec` at commit eba31e1. Delays are in ns.
+The figures are listed below, from `signoff run signoff/su130.toml` at commit 3403479. Delays are in ns.
 
 | corner | loop period (ns) | ring_out (MHz) | edges in flight | least swing (% of VPWR) | rise delay / Liberty sum | fall delay / Liberty sum |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 21.55 | 0.1813 | 1 to 1 | 102.7 | 10.12 / 9.82 | 10.99 / 11.04 |
-| ss_100C_1v60 | 34.18 | 0.1143 | 1 to 1 | 100.9 | 16.64 / 16.28 | 16.88 / 16.90 |
-| ff_n40C_1v95 | 15.02 | 0.2600 | 1 to 1 | 102.6 | 7.05 / 6.84 | 7.66 / 7.75 |
+| tt_025C_1v80 | 21.55 | 0.1812 | 1 to 1 | 102.1 | 10.10 / 9.80 | 10.98 / 11.03 |
+| ss_100C_1v60 | 34.18 | 0.1143 | 1 to 1 | 100.7 | 16.61 / 16.26 | 16.86 / 16.88 |
+| ff_n40C_1v95 | 15.03 | 0.2599 | 1 to 1 | 102.0 | 7.05 / 6.83 | 7.65 / 7.74 |
 
 A pytest case closes the loop at tt on the same pattern without the settling time, and the bench counts more than one edge in flight, so a start from the settled operating point would have hidden a short settling time. A gate-level test (`tests/test_die_logic.py`, Icarus Verilog on the committed Verilog models and the die's netlist) shifts a 32-bit word and its inverse through the chain, passes an edge in delay mode, runs the loop and finds ring_out at the loop frequency over 256. It fails on a copy of the project with the deliberate test bug `tests/faults/chain_phase_swap.patch`, which swaps the phase lines of stages 31 and 32. `doc/bench/chain64.rst` is the chain's bench page, written and checked as the rings' pages are.
 
-## 8 Device primitives
+## 8 array8x8
+
+`src/su130/structures/array.py` builds array8x8, 32 latches and 32 clock gates in 8 rows and 8 columns, from its cell map `src/su130/structures/array8x8.toml`. The latches sit where row and column add to an even number and the clock gates where they add to an odd one, each kind taking its three types in turn, so su_dlxtp_1, su_dlxtn_1, su_dlclkp_1 and su_dlclkp_2 are each at 11 addresses and su_dlrtp_1 and su_sdlclkp_1 at 10. A cell's address is 8 times its row plus its column. The map and the page `doc/bench/array8x8.rst` give the type at each address.
+
+A cell is written from the shared data line (array_data, buffered by an su_clkbuf_4 for each row) while array_write is high, array_clock is low and the address selects it. The write strobe is an su_nand2_1 of array_write and the inverted array_clock. The row decoder predecodes address bits 3 and 4 into four lines and bit 5 with the strobe into two, all by su_nor2_1 on the bits and their su_inv_1 complements, and an su_nand2_1 of one line of each gives each row's select, low while the row is written, and an su_inv_1 its true level. The column decoder does the same for bits 0 and 1 with bit 2 at the su_nand2_1. Each cell then has one gate of its own. A cell written on a high pin (GATE of su_dlxtp_1 and su_dlrtp_1) takes an su_nor2_1 of the two low selects, and one written on a low pin (GATE_N of su_dlxtn_1, CLK of a clock gate) an su_nand2_1 of the two true selects. A clock gate's CLK is therefore array_clock ORed with its own inverted write select. It stays high, and the gate holds its enable, while any other cell is written, because a clock gate's latch is open whenever CLK is low. The address changes only while array_clock is high. A clock gate's state is its GCLK, which equals its latched enable while CLK is high. RESET_B of every su_dlrtp_1 is array_reset_b and SCE of every su_sdlclkp_1 is array_sce, each through an su_clkbuf_4. Address bits 0 to 3 are the ring select pins, because no ring runs while ring_enable is low, and the die has 21 signal pins in all.
+
+Each cell's output is captured by a scan flip-flop of its own, built from su130 cells only. Its schematic, `cells/composite/scan_flop.spice` (`scan_flop`, with the kit's scan pin names D, SCD, SCE and CLK), is an su_mux2_1 that takes D while scan_enable is low and the flip-flop before it (SCD) while it is high, and an su_dlxtn_1 master and su_dlxtp_1 slave that take data on the rising edge of scan_clock. `src/su130/structures/scan_flop.py` reads the schematic, and the array places one copy for each address. The chain runs from scan_in through address 63 down to address 0, whose output drives scan_out through an su_clkbuf_4, so after a capture scan_out shows address 0 and each further rising edge of scan_clock the next address. scan_clock reaches the flip-flops through an su_clkbuf_4 and a second su_clkbuf_4 for each row, and scan_enable through one su_clkbuf_4 for each row.
+
+The generator refuses a cell map with an address outside 0 to 63, an address given twice or left empty, a cell that is not a latch or clock gate of su130, a kind with other than 32 cells, or a type at fewer than four addresses. It then evaluates the decode for all 64 addresses, and refuses an array in which an address opens any cell but its own, or any cell opens with array_write low or array_clock high. It follows the scan chain back from scan_out and refuses one whose flip-flops do not capture addresses 0 to 63 in that order or that does not start at scan_in. `tests/test_array.py` holds the map cases, a type at three and at four addresses, and decoders whose column bits, row bits or row and column fields are wired in the reverse order, or whose row 2 and row 5 outputs are swapped.
+
+The scan flip-flop has a command bench of its own, `scan_flop` (`python -m su130.structures.scan_flop_bench`), which sign-off runs at every corner on the extracted cells. It simulates two flip-flops in series, with 0.1 ns input ramps and 2 fF on every net that a flip-flop drives, that capture a 1 and a 0 and then shift a 1 and a 0, and reads each outcome 1.5 ns after its clock edge as a 1 at 90 % of VPWR or above and a 0 at 10 % or below. It prints the count of wrong or undecided outcomes, which a specification row holds at 0 at every corner, and the CLK to Q delays of a capture. Its hold margin is the largest delay of the second flip-flop's clock behind the first's at which a shift still holds, found by ten runs bisecting between 0 and 2 ns. It is a stretch row, because the die's own clock skew is judged by the die's timing run. The figures are listed below, from `signoff run signoff/su130.toml` at commit 3403479. The hold margin is least at ff, 0.295 ns, where the CLK to Q delay is least.
+
+| corner | errors | CLK to Q rise (ns) | CLK to Q fall (ns) | hold margin (ns) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0 | 0.194 | 0.198 | 0.412 |
+| ss_100C_1v60 | 0 | 0.294 | 0.296 | 0.668 |
+| ff_n40C_1v95 | 0 | 0.144 | 0.141 | 0.295 |
+
+A gate-level test (`tests/test_array_logic.py`, Icarus Verilog on the committed Verilog models and the die's netlist) runs the bench page's sequences at 10 MHz. It shifts a 64-bit word from scan_in to scan_out, then writes a checkerboard (1 where row and column add to an odd number), its inverse and a walking one (64 passes) into every cell, and captures and scans out each, bit by bit against what was written. The checkerboard follows the map of kinds, so it writes 1 into every clock gate and 0 into every latch, and the walking one is the pattern that sets one cell apart from its own kind. For each clock-gate type it writes the checkerboard, rewrites the gate of that type at the lowest address, and requires the other 63 cells unchanged. It writes ones and pulses array_reset_b low, after which every su_dlrtp_1 and no other cell must read 0, and writes zeros with array_sce high, after which every su_sdlclkp_1 and no other cell must read 1. Two deliberate test bugs are applied to a copy of the generated netlist, where the generator's own decode check cannot refuse them, and the test must fail on each. `tests/faults/array_row_swap.patch` swaps the outputs of the row 2 and row 5 decoders, and `tests/faults/scan_select_tied.patch` ties the select of the scan flip-flop of address 5 to a constant high. Icarus Verilog does not enforce the models' setup and hold checks, so the test shows the logic with the models' path delays, and the die's timing is left to its own run.
+
+`doc/bench/array8x8.rst` is the array's bench page, with its pins in each mode, the power-up, write, capture and scan-out sequences at a 10 MHz bench clock, the cell map and the scan flip-flop's figures. It is written and checked as the rings' pages are.
+
+## 9 Device primitives
 
 `src/su130/primitives.py` holds the nfet, pfet, tap and pin primitives of the reference document "KLayout LVS Setup with Sky130 PDK" (sections NMosfet, PMosfet, Tap and Pin), as PDKMaster objects on c4m-pdk-sky130. The least W is 0.42 um for both devices, because the combined ngspice models start there although the DRC deck takes 0.36 um, and the least L is 0.15 um. The document's CMOS inverter, built from the primitives alone, is signed off by `signoff/primitives.toml` with a switching-threshold bench (`benches/prim_inverter_dc.sp`).
 
-## 9 CI time
+## 10 CI time
 
 CI (`.ci/run`) makes a fresh virtual environment and runs `make check`, which prints the time of each stage. The stages and their times are listed below, from `.ci/run` on a fresh clone at commit 4dbe8ad, held to 2 cores with taskset and with an empty HOME. The limit is 60 minutes.
 
@@ -280,7 +312,7 @@ CI (`.ci/run`) makes a fresh virtual environment and runs `make check`, which pr
 
 Within the sign-off stage, the spec check (the speed, ring and chain benches at every corner) took 918 s and the arcs check 880 s, side by side on the 2 cores. The three chain64 loop runs are the longest benches: `signoff sim signoff/su130.toml chain64_loop` at commit eb947d3 took 20 CPU-minutes for the three corners, the ss run the longest.
 
-## 10 Repository
+## 11 Repository
 
 The folders follow the flow. The table gives the layout of the repository.
 
@@ -289,10 +321,10 @@ The folders follow the flow. The table gives the layout of the repository.
 | `src/su130/` | template, primitives, flexcell canvas, strip builder, finish, LEF writer, GDS streaming, build entry |
 | `src/su130/cells/` | one generator module for each cell family |
 | `src/su130/char/` | ngspice characteriser, Liberty writer, Liberty reader and Verilog writer |
-| `src/su130/structures/` | the die, ring and chain generators, the ring and chain benches, the bench page writer, the SPEF reader and the routed wire check |
+| `src/su130/structures/` | the die, ring, chain and array generators with the array's cell map, the scan flip-flop reader, the ring, chain and scan flip-flop benches, the bench page writer, the SPEF reader and the routed wire check |
 | `src/su130/studies/` | the kit comparison and its page writer, and the ring study |
 | `flow/` | OpenROAD place, route and extraction script and the die's floorplan |
-| `cells/` | hand-written schematics (`su_*.spice`), never derived from the layout, read by the flexcell generators |
+| `cells/` | hand-written schematics (`su_*.spice`), never derived from the layout, read by the flexcell generators, and the scan flip-flop's schematic of su130 cells (`composite/scan_flop.spice`) |
 | `lef/` | committed LEF abstracts, generated by `src/su130/lef.py` |
 | `lib/` | committed Liberty libraries, generated by `src/su130/char` |
 | `verilog/` | committed Verilog models, generated by `src/su130/char/verilog.py` |
@@ -301,6 +333,6 @@ The folders follow the flow. The table gives the layout of the repository.
 | `benches/` | ngspice decks of the specification rows |
 | `signoff/` | sign-off configurations, the specification part and the pending list |
 | `tests/` | pytest tests, `tests/cases/` (own inputs), `tests/fixtures/` (taken from elsewhere), `tests/faults/` (deliberate test bugs) |
-| `doc/` | the design review table, the characterisation report, the kit comparison page (generated) and the bench pages of the rings and chain64 (`doc/bench/`, generated) |
+| `doc/` | the design review table, the characterisation report, the kit comparison page (generated) and the bench pages of the rings, chain64 and array8x8 (`doc/bench/`, generated) |
 
 GDS, DEF, SPEF, ODB, extracted netlists, waveforms and logs are never committed.
