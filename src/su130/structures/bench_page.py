@@ -219,6 +219,20 @@ def page(ring, corners, found, ratios, commit):
 # chain64
 # ----------------------------------------------------------------------------
 
+def printed(benches, bench, corner, keys):
+    """The given figures of a command bench at a corner, each of which it
+    must have printed."""
+    try:
+        output = read_output(benches, bench, corner.name)
+    except BenchError as error:
+        raise PageError(str(error)) from None
+    missing = [key for key in keys if key not in output]
+    if missing:
+        raise PageError(f"{bench} at {corner.name}: no {', '.join(missing)}, so the bench did "
+                        f"not run through")
+    return {key: output[key] for key in keys}
+
+
 CHAIN_LOOP  = ("period_ns", "divided_mhz", "edges_least", "edges_most")
 CHAIN_DELAY = ("delay_rise_ns", "delay_fall_ns", "liberty_rise_ns", "liberty_fall_ns")
 
@@ -227,19 +241,8 @@ def chain_figures(benches, chain, corners):
     """Loop and delay-mode figures at each corner."""
     found = {}
     for corner in corners:
-        entry = {}
-        for bench, keys in ((f"{chain.name}_loop", CHAIN_LOOP),
-                            (f"{chain.name}_delay", CHAIN_DELAY)):
-            try:
-                output = read_output(benches, bench, corner.name)
-            except BenchError as error:
-                raise PageError(str(error)) from None
-            missing = [key for key in keys if key not in output]
-            if missing:
-                raise PageError(f"{bench} at {corner.name}: no {', '.join(missing)}, so the "
-                                f"bench did not run through")
-            entry.update({key: output[key] for key in keys})
-        found[corner.name] = entry
+        found[corner.name] = {**printed(benches, f"{chain.name}_loop", corner, CHAIN_LOOP),
+                              **printed(benches, f"{chain.name}_delay", corner, CHAIN_DELAY)}
     return found
 
 
@@ -373,18 +376,7 @@ def pin(name):
 
 def scan_figures(benches, corners):
     """Figures of the scan flip-flop bench at each corner."""
-    found = {}
-    for corner in corners:
-        try:
-            output = read_output(benches, SCAN_BENCH, corner.name)
-        except BenchError as error:
-            raise PageError(str(error)) from None
-        missing = [key for key in SCAN_FLOP if key not in output]
-        if missing:
-            raise PageError(f"{SCAN_BENCH} at {corner.name}: no {', '.join(missing)}, so the "
-                            f"bench did not run through")
-        found[corner.name] = {key: output[key] for key in SCAN_FLOP}
-    return found
+    return {corner.name: printed(benches, SCAN_BENCH, corner, SCAN_FLOP) for corner in corners}
 
 
 def array_pins_section():

@@ -8,9 +8,9 @@ from pathlib import Path
 from su130.directions import DIRECTIONS
 from su130.structures import array as arrays
 from su130.structures import chain as chains
-from su130.structures.scan_flop import ScanFlopError
 from su130.structures import ring as rings
 from su130.structures.netlist import Module, NetlistError
+from su130.structures.scan_flop import ScanFlopError
 
 NAME      = "su_testdie"
 GENERATOR = "src/su130/structures/die.py"
