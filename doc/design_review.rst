@@ -59,8 +59,10 @@ Findings) are listed below with the fix taken into revision 2.
      - Sign-off's routed check on su_testdie, whose only kit cells are the
        platform's tap and fill. In ``signoff run signoff/su130.toml`` at
        commit ab5d90a the die's 3,710 devices matched in LVS and DRC found
-       nothing in Magic or KLayout. The ring benches simulate the divider's
-       first two stages at every corner.
+       nothing in Magic or KLayout. With chain64 and array8x8 on the die,
+       whose scan flip-flops are su_mux2_1 and latch pairs, the routed check
+       passed in ``.ci/run`` at commit 78cca3b. The ring benches simulate
+       the divider's first two stages at every corner.
    * - DR-02
      - One ngspice process per table paid about 6 s of model load about 69
        times per corner, and 7 by 7 constraint tables needed about 50,000
@@ -280,7 +282,7 @@ c4m-flexcell that the second review records, and its fix is built.
        their outputs (``tests/faults/array_row_swap.patch``) and on one whose
        scan flip-flop of address 5 has its select tied high. Both passed, and
        both faults were caught, in the pytest stage of ``.ci/run`` at commit
-       CIRUN. The die's timing is listed in ``signoff/pending``
+       78cca3b. The die's timing is listed in ``signoff/pending``
        (timing:die).
    * - R2-4
      - The reason first given for drawing the cells without c4m-flexcell (its
@@ -332,7 +334,7 @@ yet, and is listed in ``signoff/pending`` with it.
      - The rewrite case of the gate-level array test
        (``tests/test_array_logic.py``), which writes a checkerboard, rewrites
        one clock gate of each type and scans out all 64 cells, the other 63
-       unchanged, in the pytest stage of ``.ci/run`` at commit CIRUN. The
+       unchanged, in the pytest stage of ``.ci/run`` at commit 78cca3b. The
        generator's decode check refuses an array in which any cell opens
        with the test clock high.
    * - R3-2
@@ -359,7 +361,8 @@ yet, and is listed in ``signoff/pending`` with it.
        netlist into ``build/die_repeat`` and requires equal ring and chain
        descriptions. In ``.ci/run`` at commit 4dbe8ad (2 cores) both routes
        wrote the same descriptions, which also equal those committed from a
-       route on an 8-core machine.
+       route on an 8-core machine, and so did both routes of the die with
+       array8x8 on it in ``.ci/run`` at commit 78cca3b.
    * - R3-5
      - At about 3 s of CPU per simulated ns, the three loop corners with the
        delay-mode bench, the R2-2 case and the larger routed check were
@@ -370,7 +373,7 @@ yet, and is listed in ``signoff/pending`` with it.
        runs in its own process, the R2-2 case runs 2 ns, and the README keeps
        a measured CI time on 2 cores for each stage.
      - The README's CI time table (section 10), from ``.ci/run`` at commit
-       4dbe8ad, 2276 s on 2 cores.
+       78cca3b, 2758 s on 2 cores with array8x8 on the die.
 
 
 4 Cases found within budget

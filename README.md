@@ -293,24 +293,24 @@ A gate-level test (`tests/test_array_logic.py`, Icarus Verilog on the committed 
 
 ## 10 CI time
 
-CI (`.ci/run`) makes a fresh virtual environment and runs `make check`, which prints the time of each stage. The stages and their times are listed below, from `.ci/run` on a fresh clone at commit 4dbe8ad, held to 2 cores with taskset and with an empty HOME. The limit is 60 minutes.
+CI (`.ci/run`) makes a fresh virtual environment and runs `make check`, which prints the time of each stage. The stages and their times are listed below, from `.ci/run` on a fresh clone at commit 78cca3b, held to 2 cores with taskset and with an empty HOME. The limit is 60 minutes.
 
 | stage | contents | time (s) |
 |---|---|---|
-| install | virtual environment and the pinned Python packages | 63 |
-| gds, lef | the 13 cells and their LEF | 21 |
-| die | the die's Verilog, the OpenROAD route on 2 threads, the extraction and the GDS stream (rings and chains then take no time of their own) | 74 |
-| primitives | the primitive test inverter | 11 |
-| char | `signoff extract` and the characterisation of 13 cells at 3 corners | 587 |
-| kit-check | the kit's hd cells extracted and the kit comparison page written again | 201 |
+| install | virtual environment and the pinned Python packages | 51 |
+| gds, lef | the 13 cells and their LEF | 19 |
+| die | the die's Verilog, the OpenROAD route on 2 threads, the extraction and the GDS stream (rings and chains then take no time of their own) | 100 |
+| primitives | the primitive test inverter | 5 |
+| char | `signoff extract` and the characterisation of 13 cells at 3 corners | 496 |
+| kit-check | the kit's hd cells extracted and the kit comparison page written again | 238 |
 | wire-check | the routed wire hand check | 1 |
-| route-check | the second route and the description comparison | 41 |
-| test | pytest, 839 passed and 2 listed misses | 216 |
-| signoff | `signoff run` on both configurations, whole, with the fault runs | 1059 |
+| route-check | the second route and the description comparison | 139 |
+| test | pytest, 901 passed and 2 listed misses | 293 |
+| signoff | `signoff run` on both configurations, whole, with the fault runs | 1412 |
 | ring-study, bench-check | the ring study and the bench page check | 3 |
-| total | | 2276 |
+| total | | 2758 |
 
-Within the sign-off stage, the spec check (the speed, ring and chain benches at every corner) took 918 s and the arcs check 880 s, side by side on the 2 cores. The three chain64 loop runs are the longest benches: `signoff sim signoff/su130.toml chain64_loop` at commit eb947d3 took 20 CPU-minutes for the three corners, the ss run the longest.
+Within the sign-off stage, the spec check (the speed, ring, chain and scan flip-flop benches at every corner) took 1209 s and the arcs check 1213 s, side by side on the 2 cores, and the routed check of the die with array8x8 on it 75 s. The three chain64 loop runs are the longest benches: `signoff sim signoff/su130.toml chain64_loop` at commit eb947d3 took 20 CPU-minutes for the three corners, the ss run the longest. The scan flip-flop bench takes about 37 s a corner on one core (`signoff sim signoff/su130.toml scan_flop` at commit 3403479).
 
 ## 11 Repository
 
