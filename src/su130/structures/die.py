@@ -295,11 +295,11 @@ def count_pins(module):
     return pins
 
 
-def die(select=SELECT, cells=tuple(DIRECTIONS), array=None):
+def die(select=SELECT, cells=tuple(DIRECTIONS)):
     """The die's netlist, with every su130 row cell in it."""
     logic = selection(select)
     check_reach(logic, select)
-    array = array or arrays.design()
+    array = arrays.design()
     inputs = [ENABLE] + [select_pin(bit) for bit in range(BITS)] + [CHAIN_IN, *PHASES]
     inputs += [ARRAY_PINS[pin] for pin in arrays.INPUTS if ARRAY_PINS[pin] not in inputs]
     result = Module(NAME, DIRECTIONS, inputs=inputs,

@@ -4,6 +4,7 @@
 
 from pathlib import Path
 
+from su130.char.spice import SimulationError, read_ports
 from su130.directions import DIRECTIONS
 from su130.structures.netlist import Module
 
@@ -42,11 +43,12 @@ def _lines(path):
 def cell_ports(cell, folder=CELLS):
     """Port order of an su130 cell's own schematic."""
     path = Path(folder) / f"{cell}.spice"
-    for _, text in _lines(path):
-        words = text.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            return words[2:]
-    raise ScanFlopError(f"{path}: no subcircuit {cell}")
+    if not path.is_file():
+        raise ScanFlopError(f"{path}: no schematic")
+    try:
+        return read_ports(path, cell)
+    except SimulationError as error:
+        raise ScanFlopError(str(error)) from None
 
 
 def read(path=SCHEMATIC, folder=CELLS):
