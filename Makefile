@@ -39,7 +39,7 @@ KIT_EXTRACTED := build/extracted/hd/.done
 
 .PHONY: all gds lef extract char liberty verilog views primitives die rings chains check signoff \
         test pending clean kit-comparison kit-check wire-check ring-study bench-pages bench-check \
-        route-check
+        route-check die-timing
 
 all: gds lef die rings chains primitives char verilog
 
@@ -138,7 +138,8 @@ $(DIE).v: $(STRUCTURE) $(INSTALLED)
 # OpenROAD's log is long, so it goes to a file and only its tail is shown.
 # The tap and fill cells come from the row template table, which reads them
 # from the platform configuration.
-$(DIE).odb $(DIE).def $(DIE).spef &: $(DIE).v $(LEF) flow/route.tcl flow/su_testdie.mk
+$(DIE).odb $(DIE).def $(DIE).spef $(DIE)_routed.v &: $(DIE).v $(LEF) flow/route.tcl \
+                                                     flow/su_testdie.mk
 	$(MAKE) --no-print-directory -f flow/su_testdie.mk -f Makefile route-su_testdie
 
 DIE_DIR ?= build/die
@@ -158,6 +159,13 @@ $(DIE).gds: $(DIE).def $(GDS) src/su130/stream.py
 # One routed net's extracted capacitance against its length on each layer.
 wire-check: $(DIE).def $(DIE).spef $(INSTALLED)
 	$(RUN) -m su130.structures.wires $(DIE).def $(DIE).spef
+
+# Each test mode of the routed die in OpenSTA at every corner, the stand-in
+# for sign-off's bench die_timing. It reads what the last route and
+# characterisation left, and names no prerequisite, so that a fault's copy
+# times its own patched database.
+die-timing: $(INSTALLED)
+	$(RUN) -m su130.structures.timing --all
 
 # ----------------------------------------------------------------------------
 # ring oscillators
@@ -204,11 +212,13 @@ BENCHES := build/signoff/su130/spec
 ring-study: $(INSTALLED)
 	$(RUN) -m su130.studies.ring_vs_liberty --liberty build/lib --benches $(BENCHES)
 
-# Writes the bench pages of the rings, to be committed after a ring change.
+# Writes the bench pages of the die and its structures, to be committed after
+# a change to a structure or to the die's timing.
 bench-pages: $(INSTALLED)
 	$(RUN) -m su130.structures.bench_page doc/bench --benches $(BENCHES)
 
-# Holds the committed bench pages to the figures of the last sign-off run.
+# Holds the committed bench pages to the figures of the last sign-off run and
+# of the last make die-timing.
 bench-check: $(INSTALLED)
 	$(RUN) -m su130.structures.bench_page doc/bench --check --benches $(BENCHES)
 
@@ -219,7 +229,7 @@ bench-check: $(INSTALLED)
 # The stages run one after another, each with its time printed, so that a CI
 # log gives the time of every stage.
 STAGES := gds lef die rings chains primitives char verilog kit-check wire-check route-check \
-          test signoff ring-study bench-check
+          die-timing test signoff ring-study bench-check
 
 check:
 	@for stage in $(STAGES); do \

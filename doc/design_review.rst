@@ -26,8 +26,9 @@ with their select decode and output multiplexer. The rings and chain64 are
 simulated at every corner with the die's routed wire capacitance, and each
 ring's period is compared with the sum of its Liberty arcs. The array's scan
 flip-flop is simulated at every corner, and the array is written and scanned
-out at gate level. The die's timing, some faults and the second extractor are
-not built, and each of them stands in ``signoff/pending`` until it is.
+out at gate level, and the routed die is timed in OpenSTA in each of its
+synchronous test modes at every corner. Some faults and the second extractor
+are not built, and each of them stands in ``signoff/pending`` until it is.
 A row whose test belongs to one of these parts names the part that will carry
 it.
 
@@ -282,8 +283,11 @@ c4m-flexcell that the second review records, and its fix is built.
        their outputs (``tests/faults/array_row_swap.patch``) and on one whose
        scan flip-flop of address 5 has its select tied high. Both passed, and
        both faults were caught, in the pytest stage of ``.ci/run`` at commit
-       78cca3b. The die's timing is listed in ``signoff/pending``
-       (timing:die).
+       78cca3b. The die's timing run (``make die-timing``) times scan shift
+       and capture, array write and chain64 shift with the routed die's SPEF
+       at every corner, and its fault is R3-3. Its write-mode hold is
+       negative and listed in ``signoff/pending`` (the case of R4-1 in the
+       review of the landed die).
    * - R2-4
      - The reason first given for drawing the cells without c4m-flexcell (its
        cells on a 3.33 um canvas carry in-cell taps with gate poly over a tap
@@ -308,8 +312,7 @@ c4m-flexcell that the second review records, and its fix is built.
 ===================================
 
 The review of revision 5 ("Design review of the architecture", section 4)
-found the cases below. R3-3 belongs to the die's timing, which is not built
-yet, and is listed in ``signoff/pending`` with it.
+found the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +352,23 @@ yet, and is listed in ``signoff/pending`` with it.
      - The edges-in-flight rows of the chain64 loop at every corner, 1 at
        every sample in the sign-off run in ``.ci/run`` at commit 4dbe8ad,
        and the pytest case that closes the loop without settling.
+   * - R3-3
+     - The late-scan-clock fault adds stages to a copy of the die, but the
+       copy keeps the unpatched SPEF, which names pins now on new nets. The
+       timing run refuses the mismatch and exits with an error, which
+       sign-off counts as a crash, not a catch.
+     - medium
+     - The fault's build (``make scan-clock-late``, added by
+       ``tests/faults/scan_clock_late.patch``) inserts sixteen su_inv_2
+       after the row 3 scan clock buffer in the routed database with
+       OpenROAD, on free sites, routes only the changed nets again and
+       extracts a new SPEF.
+     - The fault ``scan_clock_late`` of ``signoff/su130.toml``, whose
+       stand-in ``make die-timing`` reports a scan hold slack of -0.122 ns
+       at ff (-0.086 ns at tt, -0.036 ns at ss) on the copy. A test feeds
+       the timing run a SPEF that lacks one routed net and one that names a
+       net the netlist lacks, and both are refused. The fault's build took
+       44 s on 2 cores, and sign-off caught the fault in its whole run.
    * - R3-4
      - The ring and chain descriptions carry routed capacitance and are held
        by ``[[rebuilt]]``. OpenROAD's results can change with its thread

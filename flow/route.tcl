@@ -78,6 +78,10 @@ if {$violations != 0} {
 write_db  $out/$design.odb
 write_def $out/$design.def
 
+# the netlist that the timing run reads, without tap and fill
+write_verilog -remove_cells [concat $::env(TAP_CELL_NAME) $::env(FILL_CELLS)] \
+    $out/${design}_routed.v
+
 # routed wires with the platform's own extraction rules
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $platform/rcx_patterns.rules

@@ -7,10 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from su130.structures import bench_page
+from su130.structures import bench_page, die
 from su130.structures.bench_page import (PageError, array_page, chain_figures, chain_page,
-                                         committed_commit, corners_of, figures, ring_page,
-                                         scan_figures)
+                                         committed_commit, corners_of, die_page, figures,
+                                         ring_page, scan_figures, timing_figures)
 from su130.structures.chain import read_description as read_chain
 from su130.structures.ring import read_description
 
@@ -23,6 +23,13 @@ CORNERS = corners_of(LIMITS)
 def benches(tmp_path):
     folder = tmp_path / "bench"
     shutil.copytree(CASES / "bench", folder)
+    return folder
+
+
+@pytest.fixture
+def timing(tmp_path):
+    folder = tmp_path / "timing"
+    shutil.copytree(CASES / "timing", folder)
     return folder
 
 
@@ -122,8 +129,9 @@ def test_missing_page_fails(tmp_path):
 # check
 # ----------------------------------------------------------------------------
 
-def check(folder, benches):
-    return bench_page.main([str(folder), "--check", "--benches", str(benches)])
+def check(folder, benches, timing=CASES / "timing"):
+    return bench_page.main([str(folder), "--check", "--benches", str(benches),
+                            "--timing", str(timing)])
 
 
 def write_pages(folder, benches, monkeypatch):
@@ -134,6 +142,8 @@ def write_pages(folder, benches, monkeypatch):
         (folder / f"ring_{cell}.rst").write_text(text)
     (folder / "chain64.rst").write_text(chain_page("chains", benches, CORNERS, "abc1234"))
     (folder / "array8x8.rst").write_text(array_page(benches, CORNERS, "abc1234"))
+    (folder / "su_testdie.rst").write_text(die_page(CASES / "timing", benches, CORNERS,
+                                                    "abc1234"))
 
 
 def test_check_of_two_rings(tmp_path, benches, monkeypatch):
@@ -201,6 +211,14 @@ def test_chain_page_names_the_loop_code_and_settling_time():
     assert "at commit abc1234." in text
 
 
+def test_chain_shift_step_follows_the_timing_run():
+    text = " ".join(chain_page("chains", CASES / "bench", CORNERS, "abc1234").split())
+    assert "each step of 100 ns. chain_phase1 is high from 0 to 25 ns" in text
+    assert "chain_phase2 from 50 to 75 ns" in text
+    assert "Change chain_in as chain_phase2 falls, 25 ns before chain_phase1 rises" in text
+    assert "read chain_out as chain_phase1 rises" in text
+
+
 # ----------------------------------------------------------------------------
 # array8x8
 # ----------------------------------------------------------------------------
@@ -238,3 +256,73 @@ def test_check_fails_on_a_changed_scan_flop_figure(tmp_path, benches, monkeypatc
     path.write_text(path.read_text().replace("0.221", "0.222"))
     assert check(pages, benches) == 1
     assert "+ff_n40C_1v95" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# su_testdie
+# ----------------------------------------------------------------------------
+
+def section(text, heading):
+    return text.split(f"\n{heading}\n")[1].split("\n\n\n")[0]
+
+
+def figures_file(folder, corner):
+    return folder / corner / "figures.log"
+
+
+def test_die_page_lists_every_pin():
+    pins = section(die_page(CASES / "timing", None, CORNERS, "abc1234"), "1 Pins")
+    module = die.die()
+    for pin in module.inputs:
+        assert any(line.split()[:2] == [pin, "input"] for line in pins.splitlines()), pin
+    for pin in module.outputs:
+        assert any(line.split()[:2] == [pin, "output"] for line in pins.splitlines()), pin
+
+
+def test_pin_without_levels_fails(monkeypatch):
+    levels = bench_page.die_levels()
+    del levels["scan_in"]
+    monkeypatch.setattr(bench_page, "die_levels", lambda: levels)
+    with pytest.raises(PageError, match="no level of scan_in"):
+        die_page(CASES / "timing", None, CORNERS, "abc1234")
+
+
+def test_die_page_gives_the_figures_and_the_misses():
+    text = die_page(CASES / "timing", None, CORNERS, "abc1234")
+    timing = section(text, "5 Test modes and timing")
+    rows = [line.split() for line in timing.splitlines()]
+    assert ["write", "hold", "slack", "-0.412", "-0.623", "0.042"] in rows
+    assert ["scan", "time", "borrowed", "0.000", "0.092", "0.001"] in rows
+    assert "negative at tt_025C_1v80 and ss_100C_1v60." in " ".join(timing.split())
+    assert "at commit abc1234." in text
+
+
+def test_missing_timing_figures_fail(timing):
+    figures_file(timing, "ss_100C_1v60").unlink()
+    with pytest.raises(PageError, match="no timing figures"):
+        timing_figures(timing, CORNERS)
+
+
+def test_garbled_timing_figure_fails(timing):
+    path = figures_file(timing, "tt_025C_1v80")
+    path.write_text(path.read_text().replace("-0.412", "-0.4.12"))
+    with pytest.raises(PageError, match="'-0.4.12' is not a number"):
+        timing_figures(timing, CORNERS)
+
+
+def test_timing_figure_missing_for_one_mode_fails(timing):
+    path = figures_file(timing, "ff_n40C_1v95")
+    path.write_text(path.read_text().replace("chain_pulse_slack_ns = 24.977\n", ""))
+    with pytest.raises(PageError, match="no chain_pulse_slack_ns"):
+        timing_figures(timing, CORNERS)
+
+
+def test_check_fails_on_a_changed_timing_figure(tmp_path, benches, timing, monkeypatch,
+                                                capsys):
+    pages = tmp_path / "pages"
+    write_pages(pages, benches, monkeypatch)
+    monkeypatch.setattr(bench_page, "RINGS", {"su_dlrtp_1": 2, "su_dlclkp_1": 7})
+    path = figures_file(timing, "ss_100C_1v60")
+    path.write_text(path.read_text().replace("0.092", "0.093"))
+    assert check(pages, benches, timing) == 1
+    assert "+scan" in capsys.readouterr().out

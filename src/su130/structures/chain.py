@@ -18,6 +18,11 @@ STAGES    = 64
 LATCH     = "su_dlxtp_1"
 DRIVER    = "su_clkbuf_4"       # each phase line, and chain_out off the die
 
+# Shift mode at the bench clock: a step of 100 ns a bit, chain_phase1 high for
+# the first quarter and chain_phase2 for the third.
+STEP_NS   = 100.0
+PULSE_NS  = 25.0
+
 # One inversion round the loop, in the feedback NOR, which also holds the
 # chain input low while the loop is off.
 FEEDBACK  = "su_nor2_1"

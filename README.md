@@ -15,7 +15,7 @@ The project needs the tools below on the machine. None of them is installed by t
 | `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, goals, faults) |
 | Magic, Netgen, KLayout, ngspice | run by `signoff` |
 | OpenROAD (`openroad`) | places and routes the block in hs rows |
-| OpenSTA (`sta`) | times each ring's loop on the su130 Liberty in the ring study |
+| OpenSTA (`sta`) | times the routed die in each test mode, and each ring's loop in the ring study, on the su130 Liberty |
 | Icarus Verilog (`iverilog`), Yosys (`yosys`) | run by the tests of the Verilog models |
 | sky130A under `$PDK_ROOT` | device models, DRC decks, the layer table |
 | OpenROAD-flow-scripts under `$FLOW_HOME` | the sky130hs platform (technology LEF, merged LEF, GDS, track, tap and PDN scripts, layer map) |
@@ -26,9 +26,9 @@ The commands below cover normal use.
 | command | result |
 |---|---|
 | `make` | makes `.venv`, then builds every cell's GDS (`build/gds`), its LEF (`build/lef`), the routed test die with its parasitics (`build/die`), the primitive test inverter (`build/primitives`), the extracted netlists (`build/extracted`), the Liberty at three corners (`build/lib`), the Verilog models (`build/verilog`) and the ring and chain descriptions with the die's routed wires (`build/rings`, `build/chains`) |
-| `make check` | builds, writes the kit comparison again under `build/kit_comparison` and holds `doc/kit_comparison.rst` to it, checks one routed net's capacitance against its length (`make wire-check`), routes the die a second time (`make route-check`), runs pytest, then `signoff run` on `signoff/primitives.toml` and `signoff/su130.toml`, then the ring study (`make ring-study`) and the check of the bench pages (`make bench-check`) on that run's bench output, and prints `signoff/pending`; each stage's time is printed |
+| `make check` | builds, writes the kit comparison again under `build/kit_comparison` and holds `doc/kit_comparison.rst` to it, checks one routed net's capacitance against its length (`make wire-check`), routes the die a second time (`make route-check`), times the routed die at every corner (`make die-timing`), runs pytest, then `signoff run` on `signoff/primitives.toml` and `signoff/su130.toml`, then the ring study (`make ring-study`) and the check of the bench pages (`make bench-check`) on that run's bench output, and prints `signoff/pending`; each stage's time is printed |
 | `make kit-comparison` | writes `doc/kit_comparison.rst` from the rebuilt cells, to be committed after a cell or bench change |
-| `make bench-pages` | writes the ring bench pages under `doc/bench/` from the last sign-off run, to be committed after a ring change |
+| `make bench-pages` | writes the bench pages of the die and its structures under `doc/bench/` from the last sign-off run and the last `make die-timing`, to be committed after a change to a structure or to the die's timing |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and the library is not signed off while any row remains there. After a layout or characterisation change, `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the ring and chain descriptions into `rings/` and `chains/`, which sign-off compares with the rebuilt views.
 
@@ -187,13 +187,58 @@ The select codes are listed below. Codes 10 to 15 enable nothing. ring_out then 
 
 ring_select is predecoded in two pairs of bits by su_nor2_1 gates on the select bits and their su_inv_1 complements. Each structure's enable is an su_nand2_1 of its two lines followed by an su_nor2_1 with the inverted ring_enable, so it drives RESET_B of a ring's enable stage high only for its own code while ring_enable is high. chain64 also takes its loop mode from code 9 alone (the su_nand2_1 output inverted), so that with ring_enable low the loop's input is held low. The output multiplexer is a tree of nine su_mux2_1 on ring_select, with the high bit at the root. The generator evaluates the decode and the tree for all 16 codes and refuses a die in which a code of the table enables another structure or none, brings another structure's output to ring_out, sets the loop mode at another code, or in which an unused code or a low ring_enable enables a structure. It also refuses a select table in which a code is out of range or names no structure of the die, two codes reach one structure, or a structure has no code. The netlist writer refuses a name that is both an instance and a net, which Verilog does not allow.
 
-The die is placed and routed by OpenROAD with `flow/route.tcl` on the sky130hs platform, using the platform's technology LEF, track, tap and PDN scripts, and its tap and fill cells only. The floorplan is in `flow/su_testdie.mk`, a 160 um by 160 um die with a 150 um by 150 um core at a placement density of 0.6. OpenROAD runs on 2 threads on every machine, because its placement and routing can change with the thread count and the ring and chain descriptions taken from the route are committed. `make route-check`, which `make check` runs, routes the same netlist a second time into `build/die_repeat` and fails unless it writes the same ring and chain descriptions. Placement is driven by wirelength only and no timing is run on the die yet. After routing, the script extracts the wires with OpenROAD's `extract_parasitics` and the platform's `rcx_patterns.rules`, and writes `build/die/su_testdie.spef`.
+The die is placed and routed by OpenROAD with `flow/route.tcl` on the sky130hs platform, using the platform's technology LEF, track, tap and PDN scripts, and its tap and fill cells only. The floorplan is in `flow/su_testdie.mk`, a 160 um by 160 um die with a 150 um by 150 um core at a placement density of 0.6. OpenROAD runs on 2 threads on every machine, because its placement and routing can change with the thread count and the ring and chain descriptions taken from the route are committed. `make route-check`, which `make check` runs, routes the same netlist a second time into `build/die_repeat` and fails unless it writes the same ring and chain descriptions. Placement is driven by wirelength only, and the die is timed after the route (section 5.1). After routing, the script writes the routed netlist without tap and fill cells (`build/die/su_testdie_routed.v`), extracts the wires with OpenROAD's `extract_parasitics` and the platform's `rcx_patterns.rules`, and writes `build/die/su_testdie.spef`.
 
 The routed die holds 2,456 instances: 866 su130 cells (12,167 um2, 54 % of the core), 230 `sky130_fd_sc_hs__tapvpwrvgnd_1` and 1,360 fill cells. It has 21 signal pins of the 24 allowed.
 
 The GDS is streamed by `src/su130/stream.py` in klayout.db from the routed DEF, the su130 GDS and the platform GDS. Only the layer map is taken from the platform's KLayout technology file, because this KLayout does not read its purpose suffixes and its LEF paths count from the DEF's folder. The LEF files are given by whole path, the top-level pins are copied from the pin purpose to the drawing purpose, and any reader warning, empty cell or missing via ends the stream with an error. `signoff run` judges the die in its routed check (DRC in Magic and KLayout, and LVS against the generator's netlist).
 
 `make wire-check` (`python -m su130.structures.wires`) compares the extracted capacitance of the ring net with the longest route with a hand figure, its routed length on each layer from the DEF times the platform's capacitance per um for that layer (`setRC.tcl`). It fails when the two differ by more than a factor of 1.5 either way, so a factor of 2 in the extraction or in the reading of its units is caught, unless `signoff/pending` lists the net as `wire:NET`, and it also fails on such a row whose net is not out of range. With the rings alone (commit ab5d90a) the net was ring_su_sdlclkp_1_hi (22.84 um of met1 and 20.68 um of met2), with 6.755 fF by hand and 6.175 fF extracted, a ratio of 0.914. With chain64 on the die (commit eb947d3) it is the decode net ring_su_sdlclkp_1_enable, 42.24 of its 46.91 um on met3, with 9.778 fF by hand and 5.601 fF extracted, a ratio of 0.573. That was a listed miss, because setRC.tcl gives met3 0.215 fF/um, a correlation over whole designs and the highest of its layers. With array8x8 on the die as well (commit 3403479) the net is ring_su_sdlclkp_1_hi again, 18.36 um of met1, 24.82 um of met2 and 6.24 um of met3, with 7.887 fF by hand and 6.645 fF extracted, a ratio of 0.842, so `signoff/pending` no longer lists a wire. The hand figure still has no value of its own for a lone met3 wire.
+
+### 5.1 Timing
+
+`make die-timing` (`python -m su130.structures.timing --all`) times the routed die in OpenSTA at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, on the rebuilt su130 Liberty of each corner, the routed netlist and the SPEF of OpenROAD's extraction. Each synchronous test mode has one SDC, which the module writes from its table of modes (`--sdc MODE` prints it). Clocks are propagated through the die's own buffers, and OpenSTA's inferred clock-gating checks are on, so the array's row and column gates are checked where the address meets the write strobe. The modes are listed below, each at the bench clock of 10 MHz.
+
+| mode | clocks (period, high) | inputs held | inputs changed | outputs read |
+|---|---|---|---|---|
+| scan (shift and capture) | scan_clock (100 ns, 0 to 50 ns) | ring_enable, array_write and array_sce low, array_clock and array_reset_b high | scan_enable and scan_in, as scan_clock falls | scan_out, as scan_clock falls |
+| write (array write) | array_clock (100 ns, 0 to 50 ns) | ring_enable and scan_clock low, array_reset_b high | ring_select0 to ring_select3, array_address4, array_address5, array_data, array_write and array_sce, as array_clock rises | none |
+| chain (chain64 shift) | chain_phase1 (100 ns, 0 to 25 ns), chain_phase2 (100 ns, 50 to 75 ns) | ring_enable, array_write and scan_clock low, array_clock high, and chain64's input multiplexer on chain_in | chain_in, as chain_phase2 falls | chain_out, as chain_phase1 rises |
+
+The change times follow the array page, which asks for every input to change at least half a bench cycle before the clock edge that uses it. A scan input is used at the rise of scan_clock, so it changes as scan_clock falls, and a write input is used at the fall of array_clock, so it changes as array_clock rises. chain64's page gave no shift rate, so the chain mode's step of 100 ns is stated on it now. Inputs are driven with 0.9 ns edges, so that the slew at each input cell stays inside the 1 ns range of the Liberty tables after the wire from the pin, and outputs drive 0.48 pF, the largest load of su_clkbuf_4's tables. The other inputs are left free. Every chain64 select code but the loop's holds the chain's input multiplexer on chain_in, so the chain mode holds that multiplexer's select pin low in place of a code.
+
+For each mode a run reports the worst setup slack (with recovery and clock-gating setup), the worst hold slack (with removal and clock-gating hold), the worst minimum pulse width slack and the most time borrowed at a latch, and leaves the report of every endpoint's worst path in `build/timing/CORNER/`. A path into an open latch borrows time and has a setup slack of zero. OpenSTA keeps times in single precision, so such a zero comes back a few femtoseconds either side of it, and slacks are reported to 1 ps. A run fails on:
+
+- any OpenSTA warning or error, and a missing Liberty, netlist, SPEF or OpenSTA;
+- a SPEF that names a net that the netlist lacks, or a driven net that the SPEF does not annotate, as in a SPEF of another route;
+- a mode whose clocks reach a latch or clock gate other than its own (the 128 scan latches, the 64 array cells or the 64 chain stages), or fewer of them;
+- an endpoint of the mode or an output that it reads that OpenSTA leaves unconstrained, and an input that the mode changes from which no timed path leaves;
+- an input that the mode leaves free but that reaches one of the mode's endpoints, found by timing the free inputs against a virtual clock after every figure is taken.
+
+The figures are listed below in ns, from `make die-timing` at commit COMMIT.
+
+| mode | check | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|---|
+| scan | setup slack | 0.000 | 0.000 | 0.008 |
+| scan | hold slack | 0.217 | 0.367 | 0.151 |
+| scan | pulse width slack | 49.842 | 49.665 | 49.830 |
+| scan | time borrowed | 0.007 | 0.086 | 0.000 |
+| write | setup slack | 50.010 | 50.053 | 49.986 |
+| write | hold slack | -0.336 | -0.510 | -0.281 |
+| write | pulse width slack | 49.515 | 49.362 | 49.562 |
+| write | time borrowed | 0.000 | 0.000 | 0.000 |
+| chain | setup slack | 25.144 | 25.277 | 25.048 |
+| chain | hold slack | 25.228 | 25.487 | 25.079 |
+| chain | pulse width slack | 24.841 | 24.678 | 24.943 |
+| chain | time borrowed | 0.000 | 0.000 | 0.000 |
+
+The write-mode hold fails at every corner, at all 64 cells of the array. It is the case of R4-1 in "Design review of the architecture" (section 5). With array_data changing as array_clock rises, the new level reaches a clock gate's GATE 0.28 ns after the rise at tt, while its CLK rises 0.68 ns after it, so the gate can take the next write's data, and the latches' D holds fail the same way. `signoff/pending` lists `su130:spec:die_write_hold` with the figures, and the array page's write window still has to be moved. The scan-mode hold is least at ff (0.151 ns), between the master and slave of one flip-flop, as the review found with its own OpenSTA run in scan-shift mode (R4-4).
+
+The specification rows `die_MODE_CHECK` of `signoff/su130.limits.toml` hold every slack at or above 0 at every corner, and the bench `die_timing` of `signoff/su130.toml` runs the same module once for each corner. Sign-off does not run it, because a command bench must read `$SIGNOFF_NETLIST` and the timing run has no SPICE netlist to read, so the rows stay unmeasured under the `tool:` row `su130:spec:die_*` of `signoff/pending`. `make die-timing`, which `make check` runs after characterisation, stands in. It fails when a slack is below 0 without a row of its own in `signoff/pending`, and when such a row names a check that holds at every corner.
+
+The fault `scan_clock_late` (`tests/faults/scan_clock_late.patch`) is built by `make scan-clock-late`, which the patch adds. It puts sixteen su_inv_2 between the scan clock buffer of the array's row 3 and that row's flip-flops in the copy's routed database with OpenROAD, on free sites so that no other cell moves, routes only the changed nets again and writes a new SPEF and routed netlist. 884 of the die's 886 routed nets keep their wires, and the router moves only the row clock net and the scan clock root, whose wire passes the new stages. The stand-in then reports a scan hold slack of -0.122 ns at ff (-0.086 ns at tt and -0.036 ns at ss), at the flip-flop of address 31, which takes its data from address 32 in row 4. The fault's build took 44 s and the stand-in 5 s on 2 cores (taskset on this machine). The patched netlist with the old SPEF is refused, because 17 of its driven nets have no parasitics, as `tests/test_die_timing.py` shows on a SPEF that lacks one routed net.
+
+A test holds the worst scan hold path at tt to a hand sum: each cell arc from the Liberty table at the reported input slew and at the net's own load (SPEF wire capacitance plus the load pins' capacitance), each wire by Elmore delay on the SPEF's resistors, and the hold time from the slave's hold table. Each arc agrees within 1.5 %, the row clock buffer's the least (its net has the most wire), each wire within 0.03 ps, and the slack within 0.01 ps (0.216641 ns by hand against 0.216634 ns). The test's limits are 2 % an arc and 3 ps on the slack, and the rise and fall tables differ by 8.5 % or more on every arc of the path, so a swapped edge or a missing arc is caught.
 
 ## 6 Ring oscillators
 
@@ -245,11 +290,11 @@ Where a period names a start state, it is that of the clock gates' latches set t
 
 ### 6.2 Bench pages
 
-Each ring has a bench page in `doc/bench/` (`ring_CELL.rst`), which gives its die pins and their levels, the power-up sequence and the expected frequency at ring_out at every corner. `make bench-pages` (`python -m su130.structures.bench_page`) writes them from the ring bench output of the last sign-off run and names that run's commit. `make bench-check`, which `make check` runs, writes them again from the sign-off run of the same build and fails where any figure differs. The pages make no promise about silicon.
+Each ring has a bench page in `doc/bench/` (`ring_CELL.rst`), which gives its die pins and their levels, the power-up sequence and the expected frequency at ring_out at every corner. `make bench-pages` (`python -m su130.structures.bench_page`) writes them from the ring bench output of the last sign-off run and names that run's commit. `make bench-check`, which `make check` runs, writes them again from the sign-off run of the same build and fails where any figure differs. The pages make no promise about silicon. The die as a whole has its own page, `doc/bench/su_testdie.rst`, which gives every pin's level in every mode, the supplies, power-up with every input low, the order in which a bench brings the structures up with a link to each structure's page, and the test modes with the timing figures of `make die-timing` (section 5.1).
 
 ## 7 chain64
 
-`src/su130/structures/chain.py` builds chain64, 64 su_dlxtp_1 in series. The odd stages take their GATE from phase line 1 and the even stages from phase line 2, each line driven by an su_clkbuf_4 from its die pin (chain_phase1, chain_phase2). A line carries 32 GATE pins and 29 to 31 fF of routed wire, 134 to 136 fF in all at ss, and the su130 Liberty gives its rise slew at ss as 0.46 ns (at a 0.1 ns input slew), inside the 1 ns grid of the latch's tables. With both lines high the chain is a transparent delay line, and with two non-overlapping phases it shifts as a 32-bit register, each odd and even pair one bit. Stage 1's D comes from an su_mux2_1, which takes chain_in, or at select code 9 (the loop mode) the output of an su_nor2_1 on stage 64's Q and the inverted loop enable. The loop so holds exactly one inversion, and while the loop enable (ring_enable at code 9) is low, the chain's input is held low. Stage 64 drives chain_out through an su_clkbuf_4, and through an su_inv_1 a ripple counter of eight stages like the rings', whose output reaches ring_out at code 9.
+`src/su130/structures/chain.py` builds chain64, 64 su_dlxtp_1 in series. The odd stages take their GATE from phase line 1 and the even stages from phase line 2, each line driven by an su_clkbuf_4 from its die pin (chain_phase1, chain_phase2). A line carries 32 GATE pins and 29 to 31 fF of routed wire, 134 to 136 fF in all at ss, and the su130 Liberty gives its rise slew at ss as 0.46 ns (at a 0.1 ns input slew), inside the 1 ns grid of the latch's tables. With both lines high the chain is a transparent delay line, and with two non-overlapping phases it shifts as a 32-bit register, each odd and even pair one bit. The bench shifts one bit in a step of 100 ns, chain_phase1 high for the first 25 ns and chain_phase2 from 50 to 75 ns, as `chain.STEP_NS` and `chain.PULSE_NS` give and the die's timing run times (section 5.1). Stage 1's D comes from an su_mux2_1, which takes chain_in, or at select code 9 (the loop mode) the output of an su_nor2_1 on stage 64's Q and the inverted loop enable. The loop so holds exactly one inversion, and while the loop enable (ring_enable at code 9) is low, the chain's input is held low. Stage 64 drives chain_out through an su_clkbuf_4, and through an su_inv_1 a ripple counter of eight stages like the rings', whose output reaches ring_out at code 9.
 
 `make chains` writes the chain's description (`build/chains/chain64.toml`) from the die's extraction: the phase line and routed wire of each stage, the wires of both phase lines, of the input, feedback, buffer and counter nets, and the loop's inversion count. It is committed under `chains/`, and sign-off holds it to the rebuilt one. The reader refuses an even inversion count, a missing phase line, a stage on the wrong line or without its wire, and any garbled entry.
 
@@ -321,7 +366,7 @@ The folders follow the flow. The table gives the layout of the repository.
 | `src/su130/` | template, primitives, flexcell canvas, strip builder, finish, LEF writer, GDS streaming, build entry |
 | `src/su130/cells/` | one generator module for each cell family |
 | `src/su130/char/` | ngspice characteriser, Liberty writer, Liberty reader and Verilog writer |
-| `src/su130/structures/` | the die, ring, chain and array generators with the array's cell map, the scan flip-flop reader, the ring, chain and scan flip-flop benches, the bench page writer, the SPEF reader and the routed wire check |
+| `src/su130/structures/` | the die, ring, chain and array generators with the array's cell map, the scan flip-flop reader, the ring, chain and scan flip-flop benches, the die's timing run with its test modes, the bench page writer, the SPEF reader and the routed wire check |
 | `src/su130/studies/` | the kit comparison and its page writer, and the ring study |
 | `flow/` | OpenROAD place, route and extraction script and the die's floorplan |
 | `cells/` | hand-written schematics (`su_*.spice`), never derived from the layout, read by the flexcell generators, and the scan flip-flop's schematic of su130 cells (`composite/scan_flop.spice`) |
@@ -333,6 +378,6 @@ The folders follow the flow. The table gives the layout of the repository.
 | `benches/` | ngspice decks of the specification rows |
 | `signoff/` | sign-off configurations, the specification part and the pending list |
 | `tests/` | pytest tests, `tests/cases/` (own inputs), `tests/fixtures/` (taken from elsewhere), `tests/faults/` (deliberate test bugs) |
-| `doc/` | the design review table, the characterisation report, the kit comparison page (generated) and the bench pages of the rings, chain64 and array8x8 (`doc/bench/`, generated) |
+| `doc/` | the design review table, the characterisation report, the kit comparison page (generated) and the bench pages of the die, the rings, chain64 and array8x8 (`doc/bench/`, generated) |
 
 GDS, DEF, SPEF, ODB, extracted netlists, waveforms and logs are never committed.
