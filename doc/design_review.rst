@@ -368,7 +368,8 @@ found the cases below.
        at ff (-0.086 ns at tt, -0.036 ns at ss) on the copy. A test feeds
        the timing run a SPEF that lacks one routed net and one that names a
        net the netlist lacks, and both are refused. The fault's build took
-       44 s on 2 cores, and sign-off caught the fault in its whole run.
+       44 s on 2 cores, and ``signoff run signoff/su130.toml`` caught the
+       fault in its whole run on the tree of commit 20767c2.
    * - R3-4
      - The ring and chain descriptions carry routed capacitance and are held
        by ``[[rebuilt]]``. OpenROAD's results can change with its thread

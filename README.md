@@ -215,7 +215,7 @@ For each mode a run reports the worst setup slack (with recovery and clock-gatin
 - an endpoint of the mode or an output that it reads that OpenSTA leaves unconstrained, and an input that the mode changes from which no timed path leaves;
 - an input that the mode leaves free but that reaches one of the mode's endpoints, found by timing the free inputs against a virtual clock after every figure is taken.
 
-The figures are listed below in ns, from `make die-timing` at commit COMMIT.
+The figures are listed below in ns, from `make die-timing` at commit 20767c2.
 
 | mode | check | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
