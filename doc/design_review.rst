@@ -394,7 +394,8 @@ found the cases below.
        runs in its own process, the R2-2 case runs 2 ns, and the README keeps
        a measured CI time on 2 cores for each stage.
      - The README's CI time table (section 10), from ``.ci/run`` at commit
-       78cca3b, 2758 s on 2 cores with array8x8 on the die.
+       5e6ebd1, 2893 s on 2 cores with array8x8 on the die, the die's
+       timing run and its late-scan-clock fault.
 
 
 4 Cases found within budget
