@@ -13,8 +13,8 @@ from su130.char.cells import Pulse, cell, evaluate
 from su130.char.liberty import LibertyWriteError, cell_area, number, write_library
 from su130.char.measure import MeasureError, crossing, edge, integral, pwl, within_rail
 from su130.char.search import SearchError, boundary, done
-from su130.char.spice import (Corner, Session, SimulationError, model_lines, read_corners,
-                               read_ports, read_wrdata)
+from su130.char.spice import (Corner, Session, SimulationError, kit_settings, model_lines,
+                               read_corners, read_ports, read_wrdata)
 
 CASES = Path(__file__).parent / "cases" / "char"
 PS    = 1e-12
@@ -259,6 +259,31 @@ def test_ngspice_that_dies(tmp_path):
 def test_ngspice_missing(tmp_path):
     with pytest.raises(SimulationError, match="not found"):
         Session(tmp_path, program="nokit-ngspice")
+
+
+def test_kit_settings_of_the_kit():
+    assert "set ngbehavior=hsa" in kit_settings()
+
+
+def test_kit_settings_missing_file(tmp_path):
+    with pytest.raises(SimulationError, match="no ngspice start-up file"):
+        kit_settings(tmp_path / "nokit" / "spinit")
+
+
+def test_kit_settings_without_behaviour(tmp_path):
+    (tmp_path / "spinit").write_text("* start-up\nset ng_nomodcheck\n")
+    with pytest.raises(SimulationError, match="no ngbehavior"):
+        kit_settings(tmp_path / "spinit")
+
+
+def test_session_runs_with_the_kit_behaviour(tmp_path):
+    (tmp_path / "deck.sp").write_text("* empty\n.end\n")
+    session = Session(tmp_path)
+    try:
+        shown = session.command(["echo behaviour=$ngbehavior"])
+    finally:
+        session.close()
+    assert "behaviour=hsa" in "".join(shown)
 
 
 def test_ngspice_error_voids_run(tmp_path):

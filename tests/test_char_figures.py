@@ -23,6 +23,9 @@ VDD       = 1.8
 SLEW_NS   = 0.1
 LOAD_INVS = 4
 
+# every second deck runs with the kit's ngspice start-up lines
+pytestmark = pytest.mark.usefixtures("kit_start")
+
 
 @pytest.fixture(scope="module")
 def library():
@@ -385,8 +388,12 @@ def run_bench(deck, cell_name, folder):
 
 # The tt table of su_inv_2 has load points at 4.5 and 13.7 fF, and its
 # delay bends between them more than the bend rule catches, so the table
-# reads 2.3 % fast at 10 fF.
-MISSES = {"su_inv_2": "tt Y fall is 43.4 ps in the Liberty at 10 fF, 44.4 ps in the bench"}
+# reads 2.3 % fast at 10 fF. The su_mux2_1 bench lowers S 2 ns after
+# raising it, where the table takes each S edge from a settled S, which is
+# slower.
+MISSES = {"su_inv_2": "tt Y fall is 43.4 ps in the Liberty at 10 fF, 44.4 ps in the bench",
+          "su_mux2_1": "tt X rise from S is 205.0 ps in the Liberty at 10 fF, from S settled "
+                       "high, and 199.6 ps in the bench, whose S falls 2 ns after it rose"}
 
 
 @pytest.mark.parametrize("cell_name", [

@@ -31,10 +31,10 @@ module su_dlrtp_1 (
         (posedge GATE => (Q +: D)) = (0.3558, 0.2851);
         (RESET_B +=> Q)            = (0.2118, 0.1849);
         $setup(posedge D, negedge GATE, 0.1564);
-        $setup(negedge D, negedge GATE, 0.07860);
+        $setup(negedge D, negedge GATE, 0.07843);
         $hold(negedge GATE, posedge D, -0.1435);
         $hold(negedge GATE, negedge D, -0.06250);
-        $recovery(posedge RESET_B, negedge GATE, -0.02786);
+        $recovery(posedge RESET_B, negedge GATE, -0.02874);
         $removal(posedge RESET_B, negedge GATE, 0.05108);
         // pulse widths, hidden from Yosys, which stops on $width
 `ifndef YOSYS

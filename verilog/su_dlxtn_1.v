@@ -27,7 +27,7 @@ module su_dlxtn_1 (
         (negedge GATE_N => (Q +: D)) = (0.2901, 0.3024);
         $setup(posedge D, posedge GATE_N, 0.1272);
         $setup(negedge D, posedge GATE_N, 0.1265);
-        $hold(posedge GATE_N, posedge D, -0.08556);
+        $hold(posedge GATE_N, posedge D, -0.08815);
         $hold(posedge GATE_N, negedge D, -0.08795);
         // pulse widths, hidden from Yosys, which stops on $width
 `ifndef YOSYS

@@ -25,10 +25,10 @@ module su_dlxtp_1 (
     specify
         (D +=> Q)                  = (0.2272, 0.2412);
         (posedge GATE => (Q +: D)) = (0.2523, 0.2491);
-        $setup(posedge D, negedge GATE, 0.04193);
+        $setup(posedge D, negedge GATE, 0.04257);
         $setup(negedge D, negedge GATE, 0.1362);
-        $hold(negedge GATE, posedge D, -0.01014);
-        $hold(negedge GATE, negedge D, -0.08284);
+        $hold(negedge GATE, posedge D, -0.01074);
+        $hold(negedge GATE, negedge D, -0.08556);
         // pulse widths, hidden from Yosys, which stops on $width
 `ifndef YOSYS
         $width(posedge GATE, 0.1200);

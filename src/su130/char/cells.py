@@ -288,7 +288,9 @@ NAND2_1 = gate2("su_nand2_1", "!(A&B)", 1)
 NOR2_1 = gate2("su_nor2_1", "!(A|B)", 0)
 
 # Each data arc is timed with the other data input at both levels, and S
-# with the data inputs apart, one way for each sense.
+# with the data inputs apart. Each S edge starts from S settled at its old
+# level, because X is slower once the stack node of the tristate that S
+# disabled has drifted to its DC level.
 MUX2_1 = Cell(
     name="su_mux2_1", inputs=("A0", "A1", "S"), outputs=("X",),
     functions={"X": "(A0&!S) | (A1&S)"},
@@ -297,10 +299,9 @@ MUX2_1 = Cell(
               (("A0", 1, "rise"), ("A0", 0, "fall"))) for other in (0, 1)),
         *(Arc("A1", "X", "positive_unate", "combinational", {"A0": other, "A1": 0, "S": 1},
               (("A1", 1, "rise"), ("A1", 0, "fall"))) for other in (0, 1)),
-        Arc("S", "X", "non_unate", "combinational", {"A0": 0, "A1": 1, "S": 0},
-            (("S", 1, "rise"), ("S", 0, "fall"))),
-        Arc("S", "X", "non_unate", "combinational", {"A0": 1, "A1": 0, "S": 0},
-            (("S", 1, "fall"), ("S", 0, "rise"))),
+        *(Arc("S", "X", "non_unate", "combinational", {"A0": a0, "A1": 1 - a0, "S": 1 - level},
+              (("S", level, "rise" if level != a0 else "fall"),))
+          for a0 in (0, 1) for level in (1, 0)),
     ),
     pins=(
         PinBench("A0", {"A0": 0, "A1": 0, "S": 0}, (("A0", 1, "rise"), ("A0", 0, "fall"))),

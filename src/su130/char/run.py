@@ -14,7 +14,7 @@ from su130.char.bench import (SETUP_GAP, SETUP_SLEW, START, STEP_MAX, Bench, Eve
                               settle, sources)
 from su130.char.cells import evaluate
 from su130.char.measure import MeasureError, ramp
-from su130.char.spice import SimulationError, read_devices
+from su130.char.spice import RELTOL, SimulationError, read_devices
 
 # grids
 SLEWS         = (0.01e-9, 0.025e-9, 0.05e-9, 0.1e-9, 0.2e-9, 0.5e-9, 1.0e-9)
@@ -24,12 +24,13 @@ CONSTRAINT    = (0.01e-9, 0.1e-9, 1.0e-9)
 PIN_SLEW      = 0.1e-9
 PIN_LOAD      = 5e-15
 CONSTRAINT_LOAD = 10e-15
-CONSTRAINT_STEP = 20e-12
 CONSTRAINT_TAIL = 1.0e-9
 
-# Pass and fail runs judge levels only, so they take a looser reltol,
-# which saves a third of their time.
-JUDGE_RELTOL  = 1e-3
+# Pulse runs judge the final level only, so they take a longer step and a
+# looser reltol. The setup and hold judges compare a delay with a reference
+# and read small disturbances, and keep the delay runs' settings.
+PULSE_STEP    = 20e-12
+PULSE_RELTOL  = 1e-3
 
 # constraint judges
 PUSH_OUT      = 0.10
@@ -247,6 +248,8 @@ class ConstraintBench:
         self.output = self.cell.outputs[0]
         self.vdd = bench.vdd
         self.references = {}
+        self.step = STEP_MAX
+        self.reltol = RELTOL
 
     def clock_levels(self):
         related = self.constraint.related
@@ -285,7 +288,7 @@ class ConstraintBench:
         vectors = [*self.cell.inputs, *self.cell.outputs, "i:vdd"]
         bench.runs += 1
         waves = bench.session.tran(waves_in, {o: CONSTRAINT_LOAD for o in self.cell.outputs},
-                                   CONSTRAINT_STEP, end, vectors, reltol=JUDGE_RELTOL)
+                                   self.step, end, vectors, reltol=self.reltol)
         return waves, placed, t_clock, end
 
     # judges
@@ -462,9 +465,9 @@ def pulse_result(bench, pulse):
             second.start, second.stop = second.t50 - half, second.t50 + half
             end = second.stop + CONSTRAINT_TAIL
             waves = bench.session.tran(sources_for(bench, initial, placed, end), loads,
-                                       CONSTRAINT_STEP, end,
+                                       PULSE_STEP, end,
                                        [*cell.inputs, *cell.outputs, "i:vdd"],
-                                       reltol=JUDGE_RELTOL)
+                                       reltol=PULSE_RELTOL)
             bench.runs += 1
             return measure.within_rail(waves.time, waves[output], bench.vdd, bool(new),
                                        end - 0.1e-9, end)

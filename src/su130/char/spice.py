@@ -13,6 +13,7 @@ import numpy as np
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK      = os.environ.get("PDK", "sky130A")
 MODELS   = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT_INIT = PDK_ROOT / PDK / "libs.tech" / "ngspice" / "spinit"
 LIMITS   = Path("signoff/su130.limits.toml")
 
 RELTOL       = 1e-4
@@ -48,6 +49,20 @@ def read_corners(path=LIMITS):
     if not corners:
         raise SimulationError(f"{path}: no [[corner]] entries")
     return corners
+
+
+def kit_settings(path=KIT_INIT):
+    """The set lines of the kit's ngspice start-up file. Its ngbehavior
+    changes how the models read some fet widths (pfet_01v8 at W = 1.0 um in
+    the ff section draws 6 % more current with it), so no run goes without."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no ngspice start-up file in the kit")
+    lines = [line.strip() for line in path.read_text().splitlines()
+             if line.strip().startswith("set ")]
+    if not any(line.split()[1].startswith("ngbehavior=") for line in lines):
+        raise SimulationError(f"{path}: sets no ngbehavior")
+    return lines
 
 
 def read_ports(netlist, cell):
@@ -229,9 +244,10 @@ def write_deck(path, cell, netlist, corner, inputs, outputs, options="trtol=0.15
 class Session:
     """ngspice in pipe mode, single thread, with the models loaded once."""
 
-    def __init__(self, folder, deck="deck.sp", program="ngspice"):
+    def __init__(self, folder, deck="deck.sp", program="ngspice", init=KIT_INIT):
         self.folder = Path(folder)
         self.count = 0
+        settings = kit_settings(init)
         try:
             self.process = subprocess.Popen(
                 [program, "-p"], cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -239,7 +255,7 @@ class Session:
                 env={**os.environ, "OMP_NUM_THREADS": "1"})
         except FileNotFoundError:
             raise SimulationError(f"{program}: not found") from None
-        self.command(["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        self.command([*settings, "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       f"source {deck}"])
 
     def command(self, lines):
