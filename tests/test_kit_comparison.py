@@ -143,10 +143,18 @@ def test_instance_without_a_model_fails(tmp_path):
 def test_input_edge_follows_the_side_state():
     mux = describe("su_mux2_1")
     select = [item for item in mux.arcs if item.pin == "S"]
-    assert [input_edge(item, "rise") for item in select] == ["rise", "fall"]
-    assert [input_edge(item, "fall") for item in select] == ["fall", "rise"]
+    rising = [item for item in select if any(edge == "rise" for *_, edge in item.events)]
+    falling = [item for item in select if any(edge == "fall" for *_, edge in item.events)]
+    assert [input_edge(item, "rise") for item in rising] == ["rise", "fall"]
+    assert [input_edge(item, "fall") for item in falling] == ["fall", "rise"]
     gate = [item for item in describe("su_dlxtp_1").arcs if item.pin == "GATE"][0]
     assert input_edge(gate, "fall") == "rise"
+
+
+def test_input_edge_missing_from_the_sequence():
+    settled = [item for item in describe("su_mux2_1").arcs if item.pin == "S"][0]
+    with pytest.raises(StudyError, match="no fall"):
+        input_edge(settled, "fall")
 
 
 # ----------------------------------------------------------------------------
