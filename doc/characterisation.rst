@@ -21,6 +21,14 @@ the cell through one command loop, and a process pool runs as many of these as
 ``nproc`` reports. The runs use no random source, so a rebuild gives the same
 tables.
 
+Each process first takes the ``set`` lines of the kit's ngspice start-up file
+(``libs.tech/ngspice/spinit``), as sign-off's own runs do. Its
+``ngbehavior=hsa`` changes how the models read some device widths. In the ff
+section, pfet_01v8 at W = 1.0 um and L = 0.15 um draws 217 uA at Vgs = Vds =
+-1.95 V with it and 205 uA without, while the other pmos widths of the
+library and the tt section are unchanged. The characteriser stops when the
+file is missing or sets no ``ngbehavior``.
+
 
 1 Corners
 =========
@@ -67,11 +75,11 @@ listed below.
      - value
    * - integration
      - gear, reltol 1e-4, trtol 0.15
-   * - integration, constraint and pulse runs
+   * - integration, pulse runs
      - gear, reltol 1e-3, trtol 0.15
-   * - largest step, delay and energy runs
+   * - largest step, delay, energy and constraint runs
      - 10 ps
-   * - largest step, constraint and pulse runs
+   * - largest step, pulse runs
      - 20 ps
    * - output settling time after an edge
      - 0.6 ns plus 40 ns for each pF of load, checked to 2 % of the rail
@@ -91,6 +99,13 @@ fastest input ramp before the thirteen cells were characterised together.
 A 10 ps step throughout moved no delay of su_dlrtp_1 at tt, or of su_inv_1
 and su_mux2_1 at ff, by more than 0.25 ps, and no transition by more than
 0.4 ps, and it takes about a third less time.
+The setup and hold judges compare a delay with a reference delay or read a
+small disturbance against 10 % of the rail, so they run at the delay runs'
+step and reltol. With a 20 ps step and reltol 1e-3, su_dlxtp_1's hold of D
+rising at tt with both slews at 1.0 ns came out 0.8 ps, where the same judge
+at a 2 ps step and reltol 1e-4 finds 3.5 ps. A pulse run judges only the
+level that the output ends at, so the pulse runs keep the longer step and
+the looser reltol.
 With trapezoidal integration the supply current rang after the sharpest
 edges, which upset the leakage taken off each energy window, so every run is
 integrated with gear.
@@ -176,14 +191,18 @@ points are listed below, and every other table is 7 by 7.
      - su_mux2_1 S to X
      - none
    * - ff_n40C_1v95
-     - su_mux2_1 S to X
+     - none
      - su_inv_1, su_inv_2, su_nand2_1 and su_nor2_1 (both inputs)
 
 Where an arc has several side states, each state is simulated, and every
 entry is the state with the longest delay, with its own slew and energy.
 CLK to GCLK of su_sdlclkp_1 is run with GATE, SCE or both high. A0 and A1 of
 su_mux2_1 are run with the other data input at both levels, and S with the
-data inputs apart, once for each sense, so its arc is ``non_unate``. Each
+data inputs apart, so its arc is ``non_unate``. Each S edge starts from S
+settled at its old level. X is slower from there than one settling time
+after the opposite S edge (123.7 against 117.3 ps rising at tt, 0.01 ns and
+0.5 fF), because the stack node of the tristate that S disabled has drifted
+to its DC level. Each
 input of su_nand2_1 and su_nor2_1 is run with the other at its
 non-controlling level.
 
@@ -222,9 +241,10 @@ low). The least RESET_B low pulse must clear a stored 1, and the least enable
 pulse of a latch must load both data values.
 
 Sign-off's arcs check simulates one grid point of each constraint table, and
-in the run of the present cells none of the entries within 5 ps of zero was
-among them. Those entries are listed below, and none of them is simulated
-again by sign-off or by a test of the project.
+in its run at commit c30b2cb none of the entries within 5 ps of zero was among
+them. Those entries are listed below. ``tests/test_char_resimulation.py``
+simulates the first of them again (section 7), and no other test of the
+project does.
 
 .. list-table::
    :header-rows: 1
@@ -236,55 +256,47 @@ again by sign-off or by a test of the project.
    * - tt_025C_1v80
      - su_dlxtp_1, hold of D rising
      - 1.0 / 1.0
-     - 0.8
+     - 3.3
    * - tt_025C_1v80
      - su_dlrtp_1, recovery of RESET_B
      - 0.1 / 0.01
-     - 5.0
+     - 4.1
+   * - tt_025C_1v80
+     - su_dlclkp_1, hold of GATE rising
+     - 0.01 / 1.0
+     - 4.5
    * - tt_025C_1v80
      - su_sdlclkp_1, hold of GATE rising
      - 0.01 / 1.0
-     - -2.5
-   * - ss_100C_1v60
-     - su_dlxtn_1, hold of D falling
-     - 0.1 / 1.0
-     - 4.7
-   * - ss_100C_1v60
-     - su_dlclkp_1, setup of GATE falling
-     - 0.01 / 1.0
-     - 4.2
+     - -3.2
    * - ss_100C_1v60
      - su_sdlclkp_1, hold of SCE rising
      - 0.1 / 1.0
-     - -1.7
+     - -3.2
    * - ff_n40C_1v95
      - su_dlxtp_1, hold of D rising
      - 0.01 / 0.01
-     - 3.0
+     - 0.8
    * - ff_n40C_1v95
      - su_dlrtp_1, setup of D rising
      - 0.1 / 1.0
-     - -1.4
+     - 1.5
    * - ff_n40C_1v95
      - su_dlrtp_1, hold of D rising
      - 1.0 / 1.0
-     - -3.0
+     - -3.8
    * - ff_n40C_1v95
-     - su_dlrtp_1, hold of D falling
-     - 0.01 / 0.1
+     - su_dlrtp_1, recovery of RESET_B
+     - 0.1 / 0.01
      - -4.0
-   * - ff_n40C_1v95
-     - su_dlrtp_1, removal of RESET_B
-     - 1.0 / 0.01
-     - -4.2
    * - ff_n40C_1v95
      - su_dlclkp_1, hold of GATE falling
      - 0.01 / 1.0
-     - 0.6
+     - 0.7
    * - ff_n40C_1v95
      - su_dlclkp_2, hold of GATE falling
      - 0.01 / 1.0
-     - -0.1
+     - -0.0
 
 
 5 Figures at the stated point
@@ -441,11 +453,11 @@ energy of one rise and one fall.
      - 34.3 / 34.4
    * - su_mux2_1
      - S to X
-     - 199.5 / 209.1
+     - 205.0 / 209.1
      - 198.2 / 223.7
      - 82.5 / 52.5
      - 86.6 / 60.8
-     - 47.4 / 59.5
+     - 48.6 / 59.5
 
 Where the hs Liberty gives an arc for several side states (``when``), the
 slowest state is listed, as the su130 tables take it. The su_inv_2 row is the
@@ -518,11 +530,11 @@ fall of the constrained pin, beside the hs Liberty's.
      - hs rise / fall (ps)
    * - su_dlxtp_1
      - setup of D to falling GATE
-     - 41.9 / 136.2
+     - 42.6 / 136.2
      - 177.4 / 80.1
    * - su_dlxtp_1
      - hold of D to falling GATE
-     - -10.1 / -82.8
+     - -10.7 / -85.6
      - -65.8 / 31.5
    * - su_dlxtn_1
      - setup of D to rising GATE_N
@@ -530,7 +542,7 @@ fall of the constrained pin, beside the hs Liberty's.
      - 142.9 / 149.8
    * - su_dlxtn_1
      - hold of D to rising GATE_N
-     - -85.6 / -87.9
+     - -88.2 / -87.9
      - -31.4 / -38.3
    * - su_dlxtn_1
      - least GATE_N low pulse
@@ -538,7 +550,7 @@ fall of the constrained pin, beside the hs Liberty's.
      - 122
    * - su_dlrtp_1
      - setup of D to falling GATE
-     - 156.4 / 78.6
+     - 156.4 / 78.4
      - 158.7 / 71.3
    * - su_dlrtp_1
      - hold of D to falling GATE
@@ -546,7 +558,7 @@ fall of the constrained pin, beside the hs Liberty's.
      - -47.2 / 40.7
    * - su_dlrtp_1
      - recovery / removal of RESET_B rising
-     - -27.9 / 51.1
+     - -28.7 / 51.1
      - -18.5 / 130.0
    * - su_dlrtp_1
      - least GATE high and RESET_B low pulse
@@ -599,13 +611,11 @@ and data inverters stay at 0.42 and 0.64 um.
 6 Timed run
 ===========
 
-The run below was made with ``taskset -c 0,1 make char`` on this 8-core
-machine held to 2 cores, so the pool had 2 workers. The thirteen cells at
-three corners took 498 s of wall time, against the budget of 10 minutes. The
-same run with the largest step at a tenth of the fastest input ramp took
-640 s. In that run the jobs of the seven cells of the earlier timed run added
-up to 997 s, where they had added up to 664 s on the machine of that run, so
-this machine ran about 1.5 times slower. The runs and seconds of each job are listed below.
+The run below was made with ``taskset -c 0,1 make char`` on the sources of
+commit d03de36, on an 8-core machine held to 2 cores, so the pool had 2
+workers. The thirteen cells at
+three corners took 595 s of wall time, against the budget of 10 minutes.
+The runs and seconds of each job are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -615,62 +625,59 @@ this machine ran about 1.5 times slower. The runs and seconds of each job are li
      - ss runs / s
      - ff runs / s
    * - su_sdlclkp_1
-     - 493 / 64.1
-     - 498 / 62.5
-     - 476 / 58.5
+     - 493 / 95.1
+     - 498 / 89.6
+     - 471 / 97.8
    * - su_dlrtp_1
-     - 530 / 66.6
-     - 532 / 65.4
-     - 561 / 71.8
+     - 530 / 82.2
+     - 530 / 68.5
+     - 559 / 83.3
    * - su_dlclkp_2
-     - 252 / 30.1
-     - 256 / 31.1
-     - 254 / 33.8
+     - 252 / 42.4
+     - 258 / 43.9
+     - 253 / 49.2
    * - su_dlclkp_1
-     - 256 / 27.9
-     - 265 / 28.5
-     - 254 / 30.2
+     - 256 / 44.2
+     - 264 / 42.8
+     - 254 / 47.0
    * - su_mux2_1
-     - 298 / 36.5
-     - 326 / 39.6
-     - 326 / 41.6
+     - 396 / 40.5
+     - 452 / 36.6
+     - 396 / 34.9
    * - su_dlxtn_1
-     - 310 / 29.7
-     - 325 / 32.1
-     - 301 / 35.9
+     - 315 / 33.4
+     - 321 / 34.8
+     - 301 / 35.2
    * - su_dlxtp_1
-     - 330 / 32.0
-     - 327 / 36.6
-     - 346 / 41.0
+     - 329 / 35.8
+     - 323 / 33.0
+     - 346 / 39.6
    * - su_nand2_1
-     - 101 / 7.5
-     - 101 / 7.9
-     - 165 / 11.8
-   * - su_nor2_1
-     - 115 / 6.7
+     - 101 / 6.2
      - 101 / 6.0
-     - 165 / 9.1
+     - 165 / 9.9
+   * - su_nor2_1
+     - 115 / 5.2
+     - 101 / 6.2
+     - 165 / 7.8
    * - su_clkbuf_4
-     - 51 / 7.2
-     - 51 / 7.8
-     - 51 / 8.0
+     - 51 / 5.9
+     - 51 / 6.1
+     - 51 / 6.1
    * - su_inv_2
-     - 83 / 5.2
-     - 51 / 4.8
-     - 83 / 5.8
+     - 83 / 4.0
+     - 51 / 2.8
+     - 83 / 4.0
    * - su_inv_1
-     - 65 / 3.1
-     - 51 / 2.3
-     - 83 / 3.1
+     - 65 / 2.2
+     - 51 / 1.6
+     - 83 / 2.7
    * - su_conb_1
      - 1 / 0.2
-     - 1 / 0.2
-     - 1 / 0.2
+     - 1 / 0.1
+     - 1 / 0.1
 
-In a run of su_dlrtp_1 at tt timed step by step, with the earlier step, the
-delay and energy tables took 56 s, the constraint bisections 15 s and the
-capacitances, leakage and pulse widths 5 s. The combinational cells have no
-constraints.
+The combinational cells have no constraints.
 
 
 7 Checks and misses
@@ -690,6 +697,20 @@ width and misses at least one with half of it. The pulse widths of
 su_dlxtn_1 (GATE_N low) and su_dlrtp_1 (GATE high, RESET_B low) have no such
 check.
 
+``tests/test_char_resimulation.py`` runs the characteriser's own benches
+again at points that sign-off's one grid point of each table does not reach,
+and holds each table entry within 5 % or 2 ps of the new run. The points are
+CLK to GCLK rise of su_sdlclkp_1 at ff, 1.0 ns and 150 fF, S to X rise of
+su_mux2_1 from S settled high at tt and ss, 0.01 ns and 0.5 fF, and four
+constraint entries, found again by the characteriser's judges at a 2 ps step
+and reltol 1e-4 and bisected to 0.1 ps. These are su_dlxtp_1's hold of D
+rising at tt (both slews 1.0 ns) and setup of D rising at ff (both 0.1 ns),
+and su_dlrtp_1's setup of D falling at ff (both 1.0 ns) and recovery of
+RESET_B at ff (1.0 ns on RESET_B, 0.01 ns on GATE). Those runs, and every
+second deck of ``tests/test_char_figures.py``, give ngspice the kit's
+start-up file through its own search path, so they do not rest on the
+setting that the characteriser sends.
+
 On the first characterised cells, sign-off's arcs check reported GATE to Q
 rise of su_dlxtp_1 at ff, 50 ps and 150 fF as 906 ps against the table's
 953.6 ps, while its own deck for that point gave 955 ps when run again. That
@@ -705,7 +726,10 @@ it. Its levels are judged by the bench ``benches/su_conb_1_levels.sp`` at
 every corner instead, and its Liberty holds only the leakage of its one state
 and the pin functions. ``tests/test_char_figures.py`` runs each speed bench
 again outside sign-off and compares every printed delay with the tt table at
-0.1 ns and 10 fF within 2 %. su_inv_2 misses there, and the case is kept as
-a listed miss: the table reads 43.4 ps for Y falling where the bench gives
-44.4 ps, because 10 fF lies between load points at 4.5 and 13.7 fF and the
-delay bends between them by less than the bend rule catches.
+0.1 ns and 10 fF within 2 %. Two cells miss there, and each case is kept
+as a listed miss. The su_inv_2 table reads 43.4 ps for Y falling where the
+bench gives 44.4 ps, because 10 fF lies between load points at 4.5 and
+13.7 fF and the delay bends between them by less than the bend rule catches.
+The su_mux2_1 table reads 205.0 ps for X rising from S where the bench gives
+199.6 ps, because the bench lowers S 2 ns after raising it and the table
+takes each S edge from a settled S (section 3).

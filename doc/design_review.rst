@@ -364,8 +364,8 @@ found the cases below.
        OpenROAD, on free sites, routes only the changed nets again and
        extracts a new SPEF.
      - The fault ``scan_clock_late`` of ``signoff/su130.toml``, whose
-       stand-in ``make die-timing`` reports a scan hold slack of -0.122 ns
-       at ff (-0.086 ns at tt, -0.036 ns at ss) on the copy. A test feeds
+       stand-in ``make die-timing`` reports a scan hold slack of -0.120 ns
+       at ff (-0.088 ns at tt, -0.036 ns at ss) on the copy. A test feeds
        the timing run a SPEF that lacks one routed net and one that names a
        net the netlist lacks, and both are refused. The fault's build took
        44 s on 2 cores, and ``signoff run signoff/su130.toml`` caught the
@@ -438,3 +438,24 @@ found within budget) and found no fault in them.
      - caught as wired (logic:su_dlxtp_1, logic:su_dlclkp_1, lvs:su_inv_1)
      - The ``[[fault]]`` entries of ``signoff/su130.toml``, which sign-off
        runs whole in CI.
+
+
+5 Faults found after landing
+============================
+
+Faults found in the landed library are listed below with their fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 28 22
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - L-1
+     - Liberty entries lay beyond 5 % or 2 ps of a re-simulation: ngspice
+       lacked the kit's ngbehavior, su_mux2_1's S rise followed a recent S
+       edge, and constraint judges stepped 20 ps.
+     - Kit start-up lines, settled S states, 10 ps judges.
+     - ``tests/test_char_resimulation.py``

@@ -135,7 +135,7 @@ The unmet goals stand in `signoff/pending` with their figures, and so does the w
 
 ## 3 Characterisation
 
-`make char` runs `signoff extract signoff/su130.toml`, then `python -m su130.char`, which characterises every cell at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 in ngspice on the extracted netlist, and writes one Liberty library per corner (`build/lib/su130__CORNER.lib`). One ngspice process serves each cell and corner, on as many cores as `nproc` reports. `make verilog` writes one Verilog model per cell from the tt Liberty, with path delays, setup and hold taken at an input slew of 0.1 ns and a load of four su_inv_1 inputs. `make liberty` writes both again from the last characterisation without simulating. The grids, the constraint judges, the timed 2-core run and the figures at tt are given in "su130 characterisation", in `doc/`.
+`make char` runs `signoff extract signoff/su130.toml`, then `python -m su130.char`, which characterises every cell at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 in ngspice on the extracted netlist, and writes one Liberty library per corner (`build/lib/su130__CORNER.lib`). One ngspice process serves each cell and corner, on as many cores as `nproc` reports, and it starts with the `set` lines of the kit's ngspice start-up file (`ngbehavior=hsa`), as sign-off's runs do. `make verilog` writes one Verilog model per cell from the tt Liberty, with path delays, setup and hold taken at an input slew of 0.1 ns and a load of four su_inv_1 inputs. `make liberty` writes both again from the last characterisation without simulating. The grids, the constraint judges, the timed 2-core run and the figures at tt are given in "su130 characterisation", in `doc/`.
 
 The Liberty files follow the hs Liberty's units and thresholds (50 % delay, 20 % and 80 % slew). Latches carry a `latch` group, setup and hold of D to the closing edge (falling GATE, or rising GATE_N for su_dlxtn_1) and the least enable pulse. su_dlrtp_1 adds `clear`, a clear arc from RESET_B to Q, recovery and removal of RESET_B to the falling GATE edge and the least RESET_B low pulse. The clock gates carry `clock_gating_integrated_cell` (`latch_posedge`, or `latch_posedge_precontrol` for su_sdlclkp_1), a `latch` group transparent while CLK is low, the clock-gate pin attributes, and setup and hold of GATE (and SCE) to the rising CLK edge.
 
@@ -143,7 +143,7 @@ The Liberty files follow the hs Liberty's units and thresholds (50 % delay, 20 %
 
 `src/su130/studies/kit_comparison.py` sets every su130 cell beside the nearest hs and hd cell (same function, nearest drive) and writes the datasheet page "su130 beside the kit's cells" (`doc/kit_comparison.rst`). At 0.1 ns input slew and 10 fF it gives width and area, delay and output transition of each arc, switching energy per output edge, input capacitance, leakage, setup and hold, and the area-delay product. su130 cells are measured by the characteriser's own benches on `build/extracted`. The hd cells are extracted by `signoff extract signoff/kit_hd.toml` (a configuration used only for this extraction, from the kit's hd GDS and SPICE) and measured by the same benches, with the hd Liberty printed beside each figure. There is no hs transistor netlist on the machine, so hs figures are read from the platform's tt Liberty at the same point. The page covers tt against both kits and ss_100C_1v60 and ff_n40C_1v95 against hd, whose Liberty exists at those corners. It also counts the output edges that meet the library's goals at tt (delay no worse than hs, energy at most 80 % of hs) and lists those that miss, which stand in `signoff/pending`.
 
-The run that wrote the committed page took 222 s on 2 cores (`taskset -c 0,1 make kit-comparison`, as the page's last section records). `make check` runs it again into `build/kit_comparison` and fails when a table entry of the committed page differs from the new one by more than 3 % or two steps of its last digit, so that the page cannot fall behind the cells.
+The run that wrote the committed page took 217 s on 2 cores (`taskset -c 0,1 make kit-comparison`, as the page's last section records). `make check` runs it again into `build/kit_comparison` and fails when a table entry of the committed page differs from the new one by more than 3 % or two steps of its last digit, so that the page cannot fall behind the cells.
 
 ## 4 Row template
 
@@ -215,28 +215,28 @@ For each mode a run reports the worst setup slack (with recovery and clock-gatin
 - an endpoint of the mode or an output that it reads that OpenSTA leaves unconstrained, and an input that the mode changes from which no timed path leaves;
 - an input that the mode leaves free but that reaches one of the mode's endpoints, found by timing the free inputs against a virtual clock after every figure is taken.
 
-The figures are listed below in ns, from `make die-timing` at commit 20767c2.
+The figures are listed below in ns, from `make die-timing` at commit d03de36.
 
 | mode | check | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|---|
-| scan | setup slack | 0.000 | 0.000 | 0.008 |
-| scan | hold slack | 0.217 | 0.367 | 0.151 |
-| scan | pulse width slack | 49.842 | 49.665 | 49.830 |
+| scan | setup slack | 0.000 | 0.000 | 0.007 |
+| scan | hold slack | 0.217 | 0.364 | 0.150 |
+| scan | pulse width slack | 49.842 | 49.665 | 49.829 |
 | scan | time borrowed | 0.007 | 0.086 | 0.000 |
 | write | setup slack | 50.010 | 50.053 | 49.986 |
-| write | hold slack | -0.336 | -0.510 | -0.281 |
+| write | hold slack | -0.336 | -0.510 | -0.279 |
 | write | pulse width slack | 49.515 | 49.362 | 49.562 |
 | write | time borrowed | 0.000 | 0.000 | 0.000 |
-| chain | setup slack | 25.144 | 25.277 | 25.048 |
-| chain | hold slack | 25.228 | 25.487 | 25.079 |
-| chain | pulse width slack | 24.841 | 24.678 | 24.943 |
+| chain | setup slack | 25.144 | 25.277 | 25.047 |
+| chain | hold slack | 25.228 | 25.484 | 25.080 |
+| chain | pulse width slack | 24.841 | 24.678 | 24.944 |
 | chain | time borrowed | 0.000 | 0.000 | 0.000 |
 
-The write-mode hold fails at every corner, at all 64 cells of the array. It is the case of R4-1 in "Design review of the architecture" (section 5). With array_data changing as array_clock rises, the new level reaches a clock gate's GATE 0.28 ns after the rise at tt, while its CLK rises 0.68 ns after it, so the gate can take the next write's data, and the latches' D holds fail the same way. `signoff/pending` lists `su130:spec:die_write_hold` with the figures, and the array page's write window still has to be moved. The scan-mode hold is least at ff (0.151 ns), between the master and slave of one flip-flop, as the review found with its own OpenSTA run in scan-shift mode (R4-4).
+The write-mode hold fails at every corner, at all 64 cells of the array. It is the case of R4-1 in "Design review of the architecture" (section 5). With array_data changing as array_clock rises, the new level reaches a clock gate's GATE 0.28 ns after the rise at tt, while its CLK rises 0.68 ns after it, so the gate can take the next write's data, and the latches' D holds fail the same way. `signoff/pending` lists `su130:spec:die_write_hold` with the figures, and the array page's write window still has to be moved. The scan-mode hold is least at ff (0.150 ns), between the master and slave of one flip-flop, as the review found with its own OpenSTA run in scan-shift mode (R4-4).
 
 The specification rows `die_MODE_CHECK` of `signoff/su130.limits.toml` hold every slack at or above 0 at every corner, and the bench `die_timing` of `signoff/su130.toml` runs the same module once for each corner. Sign-off does not run it, because a command bench must read `$SIGNOFF_NETLIST` and the timing run has no SPICE netlist to read, so the rows stay unmeasured under the `tool:` row `su130:spec:die_*` of `signoff/pending`. `make die-timing`, which `make check` runs after characterisation, stands in. It fails when a slack is below 0 without a row of its own in `signoff/pending`, and when such a row names a check that holds at every corner.
 
-The fault `scan_clock_late` (`tests/faults/scan_clock_late.patch`) is built by `make scan-clock-late`, which the patch adds. It puts sixteen su_inv_2 between the scan clock buffer of the array's row 3 and that row's flip-flops in the copy's routed database with OpenROAD, on free sites so that no other cell moves, routes only the changed nets again and writes a new SPEF and routed netlist. 884 of the die's 886 routed nets keep their wires, and the router moves only the row clock net and the scan clock root, whose wire passes the new stages. The stand-in then reports a scan hold slack of -0.122 ns at ff (-0.086 ns at tt and -0.036 ns at ss), at the flip-flop of address 31, which takes its data from address 32 in row 4. The fault's build took 44 s and the stand-in 5 s on 2 cores (taskset on this machine). The patched netlist with the old SPEF is refused, because 17 of its driven nets have no parasitics, as `tests/test_die_timing.py` shows on a SPEF that lacks one routed net.
+The fault `scan_clock_late` (`tests/faults/scan_clock_late.patch`) is built by `make scan-clock-late`, which the patch adds. It puts sixteen su_inv_2 between the scan clock buffer of the array's row 3 and that row's flip-flops in the copy's routed database with OpenROAD, on free sites so that no other cell moves, routes only the changed nets again and writes a new SPEF and routed netlist. 884 of the die's 886 routed nets keep their wires, and the router moves only the row clock net and the scan clock root, whose wire passes the new stages. The stand-in then reports a scan hold slack of -0.120 ns at ff (-0.088 ns at tt and -0.036 ns at ss), at the flip-flop of address 31, which takes its data from address 32 in row 4. The fault's build took 44 s and the stand-in 5 s on 2 cores (taskset on this machine). The patched netlist with the old SPEF is refused, because 17 of its driven nets have no parasitics, as `tests/test_die_timing.py` shows on a SPEF that lacks one routed net.
 
 A test holds the worst scan hold path at tt to a hand sum: each cell arc from the Liberty table at the reported input slew and at the net's own load (SPEF wire capacitance plus the load pins' capacitance), each wire by Elmore delay on the SPEF's resistors, and the hold time from the slave's hold table. Each arc agrees within 1.5 %, the row clock buffer's the least (its net has the most wire), each wire within 0.03 ps, and the slack within 0.01 ps (0.216641 ns by hand against 0.216634 ns). The test's limits are 2 % an arc and 3 ps on the slack, and the rise and fall tables differ by 8.5 % or more on every arc of the path, so a swapped edge or a missing arc is caught.
 
@@ -272,7 +272,7 @@ The swing exceeds the supply because the loop nets overshoot both rails by a few
 
 A ring agrees when its sum lies within 10 % of its extracted period. A ring that misses at tt or ss is listed in `signoff/pending` as `study:ring_vs_liberty:RING`, with both figures. The study does not fail for a miss, but it fails when that list and its result disagree either way, and when a ring cannot be timed: a missing OpenSTA, Liberty, cell or bench output, any OpenSTA error or warning, a path that does not pass every loop pin in order, or a ring whose bench printed no period. A clock placed on a latch's D input can drop that latch's D to Q delay from an OpenSTA path, so a test holds the OpenSTA sum of ring_su_dlxtp_1 at tt to a hand sum of the Liberty table values, with each stage's slew carried round the loop until it settles. Each of the four parts of the two sums agrees within 0.02 %, against the test's limit of 1 %.
 
-The figures are listed below, from `make ring-study` after `signoff run signoff/su130.toml` at commit 3403479. Every ring agrees at both corners, so `signoff/pending` holds no row of the study. The Liberty sum lies below the extracted period in every case, by 0.2 to 3.6 %, and the rings of su_sdlclkp_1 and su_dlclkp_2 differ most (3.4 to 3.6 %).
+The figures are listed below, from `make ring-study` after `signoff run signoff/su130.toml` at commit c30b2cb. Every ring agrees at both corners, so `signoff/pending` holds no row of the study. The Liberty sum lies below the extracted period in every case, by 0.2 to 3.5 %, and the rings of su_sdlclkp_1 and su_dlclkp_2 differ most (3.4 and 3.5 %).
 
 | ring | tt period (ns) | tt Liberty sum (ns) | tt difference | ss period (ns) | ss Liberty sum (ns) | ss difference |
 |---|---|---|---|---|---|---|
@@ -283,7 +283,7 @@ The figures are listed below, from `make ring-study` after `signoff run signoff/
 | ring_su_dlxtn_1 | 2.024 | 2.013 | -0.6 % | 3.206 | 3.186 | -0.6 % |
 | ring_su_dlrtp_1 | 1.811 | 1.807 | -0.2 % | 2.878 | 2.871 | -0.2 % |
 | ring_su_dlclkp_1 | 2.013 (start1) | 1.990 | -1.1 % | 3.033 (start0) | 3.003 | -1.0 % |
-| ring_su_sdlclkp_1 | 2.138 (start0) | 2.065 | -3.4 % | 3.235 (start0) | 3.119 | -3.6 % |
+| ring_su_sdlclkp_1 | 2.138 (start0) | 2.065 | -3.4 % | 3.235 (start0) | 3.121 | -3.5 % |
 | ring_su_dlclkp_2 | 1.908 (start1) | 1.841 | -3.5 % | 2.884 (start0) | 2.787 | -3.4 % |
 
 Where a period names a start state, it is that of the clock gates' latches set to 0 (start0) or to 1 (start1) before the enable.
@@ -300,13 +300,13 @@ Each ring has a bench page in `doc/bench/` (`ring_CELL.rst`), which gives its di
 
 Two command benches in `signoff/su130.toml` (`python -m su130.structures.chain_bench`) run at every corner on the extracted cells and the routed wires. The loop bench stores an alternating pattern in the latches by `.ic`, raises both phase lines with the loop mode set and the loop enable low, waits 25 ns (the bench page's settling time, above the ss chain delay of about 17 ns), raises the loop enable and runs for 64 ns. It prints the least swing of the 64 stage outputs over the last 24 ns, the loop period from stage 64's rising edges, the divided frequency (the loop frequency over 256), and the least and most edges in flight over every sample after the enable. An edge in flight is a stage whose output differs from what a settled chain would give it, the first stage against the inverted last. The delay bench passes a rising and then a falling edge from stage 1's D to stage 64's Q with both lines high, and prints each delay beside the sum of the 64 D to Q delays of the su130 Liberty at the same corner, each stage at its own load and at the slew of the stage before it. The specification rows ask for a swing of at least 80 %, exactly one edge in flight at every corner, and a divided frequency under 25 MHz at ff. The delay figures are stretch rows that gate nothing.
 
-The figures are listed below, from `signoff run signoff/su130.toml` at commit 3403479. Delays are in ns.
+The figures are listed below, from `signoff run signoff/su130.toml` at commit c30b2cb. Delays are in ns.
 
 | corner | loop period (ns) | ring_out (MHz) | edges in flight | least swing (% of VPWR) | rise delay / Liberty sum | fall delay / Liberty sum |
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | 21.55 | 0.1812 | 1 to 1 | 102.1 | 10.10 / 9.80 | 10.98 / 11.03 |
 | ss_100C_1v60 | 34.18 | 0.1143 | 1 to 1 | 100.7 | 16.61 / 16.26 | 16.86 / 16.88 |
-| ff_n40C_1v95 | 15.03 | 0.2599 | 1 to 1 | 102.0 | 7.05 / 6.83 | 7.65 / 7.74 |
+| ff_n40C_1v95 | 15.03 | 0.2599 | 1 to 1 | 102.0 | 7.05 / 6.83 | 7.65 / 7.75 |
 
 A pytest case closes the loop at tt on the same pattern without the settling time, and the bench counts more than one edge in flight, so a start from the settled operating point would have hidden a short settling time. A gate-level test (`tests/test_die_logic.py`, Icarus Verilog on the committed Verilog models and the die's netlist) shifts a 32-bit word and its inverse through the chain, passes an edge in delay mode, runs the loop and finds ring_out at the loop frequency over 256. It fails on a copy of the project with the deliberate test bug `tests/faults/chain_phase_swap.patch`, which swaps the phase lines of stages 31 and 32. `doc/bench/chain64.rst` is the chain's bench page, written and checked as the rings' pages are.
 
