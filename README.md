@@ -338,25 +338,25 @@ A gate-level test (`tests/test_array_logic.py`, Icarus Verilog on the committed 
 
 ## 10 CI time
 
-CI (`.ci/run`) makes a fresh virtual environment and runs `make check`, which prints the time of each stage. The stages and their times are listed below, from `.ci/run` on a fresh clone at commit 5e6ebd1, held to 2 cores with taskset and with an empty HOME. The limit is 60 minutes.
+CI (`.ci/run`) makes a fresh virtual environment and runs `make check`, which prints the time of each stage. The stages and their times are listed below, from `.ci/run` on a fresh clone at commit 85c485a, held to 2 cores with taskset and with an empty HOME. The limit is 60 minutes.
 
 | stage | contents | time (s) |
 |---|---|---|
-| install | virtual environment and the pinned Python packages | 46 |
-| gds, lef | the 13 cells and their LEF | 17 |
-| die | the die's Verilog, the OpenROAD route on 2 threads, the extraction and the GDS stream (rings and chains then take 1 s of their own) | 132 |
-| primitives | the primitive test inverter | 8 |
-| char | `signoff extract` and the characterisation of 13 cells at 3 corners | 539 |
-| kit-check | the kit's hd cells extracted and the kit comparison page written again | 225 |
-| wire-check | the routed wire hand check | 1 |
-| route-check | the second route and the description comparison | 133 |
+| install | virtual environment and the pinned Python packages | 52 |
+| gds, lef | the 13 cells and their LEF | 15 |
+| die | the die's Verilog, the OpenROAD route on 2 threads, the extraction and the GDS stream (rings and chains then take under 1 s of their own) | 118 |
+| primitives | the primitive test inverter | 9 |
+| char | `signoff extract` and the characterisation of 13 cells at 3 corners | 622 |
+| kit-check | the kit's hd cells extracted and the kit comparison page written again | 276 |
+| wire-check | the routed wire hand check | 0 |
+| route-check | the second route and the description comparison | 138 |
 | die-timing | OpenSTA on the routed die, three modes at three corners | 4 |
-| test | pytest, 968 passed and 2 listed misses | 289 |
-| signoff | `signoff run` on both configurations, whole, with the fault runs | 1495 |
-| ring-study, bench-check | the ring study and the bench page check | 4 |
-| total | | 2893 |
+| test | pytest, 979 passed and 3 listed misses | 256 |
+| signoff | `signoff run` on both configurations, whole, with the fault runs | 1078 |
+| ring-study, bench-check | the ring study and the bench page check | 3 |
+| total | | 2572 |
 
-Within the sign-off stage, the spec check (the speed, ring, chain and scan flip-flop benches at every corner) took 1274 s and the arcs check 1249 s, side by side on the 2 cores, the routed check of the die 107 s and the fault runs 209 s, of which the late-scan-clock fault's build took about 44 s (section 5.1). The three chain64 loop runs are the longest benches: `signoff sim signoff/su130.toml chain64_loop` at commit eb947d3 took 20 CPU-minutes for the three corners, the ss run the longest. The scan flip-flop bench takes about 37 s a corner on one core (`signoff sim signoff/su130.toml scan_flop` at commit 3403479).
+Within the sign-off stage, the spec check (the speed, ring, chain and scan flip-flop benches at every corner) took 901 s and the arcs check 897 s, side by side on the 2 cores, the routed check of the die 90 s and the fault runs 168 s. The same checks took 1495 s of sign-off and 2893 s in all in `.ci/run` at commit 5e6ebd1, so the margin to the limit can be smaller than this run shows. The three chain64 loop runs are the longest benches: `signoff sim signoff/su130.toml chain64_loop` at commit eb947d3 took 20 CPU-minutes for the three corners, the ss run the longest. The scan flip-flop bench takes about 37 s a corner on one core (`signoff sim signoff/su130.toml scan_flop` at commit 3403479).
 
 ## 11 Repository
 
