@@ -459,3 +459,8 @@ Faults found in the landed library are listed below with their fix.
        edge, and constraint judges stepped 20 ps.
      - Kit start-up lines, settled S states, 10 ps judges.
      - ``tests/test_char_resimulation.py``
+   * - L-2
+     - The scan flip-flop schematic named its mux output ``d``. SPICE ignores
+       case, so that net was the port D, and both shifts failed in ngspice.
+     - Net renamed ``dsel``, and the file itself simulated.
+     - The row ``scan_flop_file_errors``

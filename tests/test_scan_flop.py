@@ -9,16 +9,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from su130.char.spice import Waves
+from su130.char.spice import Waves, model_lines
 from su130.structures import scan_flop, scan_flop_bench
 from su130.structures.ring_bench import BenchError, cell_lines, read_output
 from su130.structures.scan_flop import ScanFlopError
 from su130.structures.scan_flop_bench import (EDGES, NAMES, PERIOD_NS, RAMP_NS, READ_NS, SETUP_NS,
-                                              SKEW_NS, bench_module, bisect, clock_to_q, edge_ns,
-                                              errors, holds, level, outcomes, wires)
+                                              SHIFTS, SKEW_NS, bench_module, bisect, clock_to_q,
+                                              edge_ns, errors, file_deck, file_errors, holds, level,
+                                              outcomes, wires)
 
-CASES = Path("tests/cases/scan_flop")
-VDD   = 1.8
+CASES     = Path("tests/cases/scan_flop")
+EXTRACTED = Path("build/extracted")
+VDD       = 1.8
 
 ENVIRONMENT = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
                "SIGNOFF_VDD": "1.8", "SIGNOFF_DIR": "run", "SIGNOFF_CORNER": "tt_025C_1v80"}
@@ -46,8 +48,8 @@ def test_schematic_reads():
     flop = scan_flop.read()
     found = {instance.name: (instance.cell, instance.pins) for instance in flop.instances}
     assert found == {
-        "select": ("su_mux2_1", {"A0": "D", "A1": "SCD", "S": "SCE", "X": "d"}),
-        "master": ("su_dlxtn_1", {"D": "d", "GATE_N": "CLK", "Q": "m"}),
+        "select": ("su_mux2_1", {"A0": "D", "A1": "SCD", "S": "SCE", "X": "dsel"}),
+        "master": ("su_dlxtn_1", {"D": "dsel", "GATE_N": "CLK", "Q": "m"}),
         "slave":  ("su_dlxtp_1", {"D": "m", "GATE": "CLK", "Q": "Q"}),
     }
     assert flop.inputs == ["D", "SCD", "SCE", "CLK"] and flop.outputs == ["Q"]
@@ -157,7 +159,8 @@ def test_bisection_holding_at_the_bound():
 
 def test_pair_wires_every_flop_net(tmp_path):
     cells = bench_module(scan_flop.read())
-    assert set(wires(cells)) == {"flop1_d", "flop1_m", "q1", "flop2_d", "flop2_m", "q2"}
+    assert set(wires(cells)) == {"flop1_dsel", "flop1_m", "q1", "flop2_dsel", "flop2_m",
+                                 "q2"}
 
     # port order from the extracted netlist, not the schematic
     netlist = tmp_path / "cells.spice"
@@ -165,8 +168,69 @@ def test_pair_wires_every_flop_net(tmp_path):
                        ".subckt su_dlxtn_1 D GATE_N VGND VNB VPB VPWR Q\n.ends\n"
                        ".subckt su_dlxtp_1 D GATE VGND VNB VPB VPWR Q\n.ends\n")
     lines = cell_lines(cells, wires(cells), netlist)
-    assert "xflop2_select sce q1 d2 0 0 vdd vdd flop2_d su_mux2_1" in lines
+    assert "xflop2_select sce q1 d2 0 0 vdd vdd flop2_dsel su_mux2_1" in lines
     assert "xload sce q2 low 0 0 vdd vdd open_load_x su_mux2_1" in lines
+
+
+def deck_files(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt su_mux2_1 S A1 A0 VGND VNB VPB VPWR X\n.ends\n")
+    return header, netlist
+
+
+def test_file_pair_takes_the_schematic_as_it_is(tmp_path):
+    header, netlist = deck_files(tmp_path)
+    text = file_deck(header, netlist, VDD, "tt_025C_1v80")
+    assert f".include {scan_flop.SCHEMATIC.resolve()}" in text
+    assert "xflop1 d1 scd sce clk1 0 0 vdd vdd q1 scan_flop" in text
+    assert "xflop2 d2 q1 sce clk2 0 0 vdd vdd q2 scan_flop" in text
+    assert "xload sce q2 low 0 0 vdd vdd open_load_x su_mux2_1" in text
+
+
+def test_file_pair_follows_the_schematic_port_order(tmp_path):
+    header, netlist = deck_files(tmp_path)
+    text = file_deck(header, netlist, VDD, "tt_025C_1v80", CASES / "port_order.spice")
+    assert "xflop1 d1 scd clk1 sce 0 0 vdd vdd q1 scan_flop" in text
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.spice",    "no schematic"),
+    ("extra_port.spice", "port RESET_B of scan_flop has no net"),
+])
+def test_file_pair_bad_schematic(tmp_path, name, message):
+    header, netlist = deck_files(tmp_path)
+    with pytest.raises(BenchError, match=message):
+        file_deck(header, netlist, VDD, "tt_025C_1v80", CASES / name)
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    """Model header at tt and the extracted cells of the flop."""
+    folder = tmp_path_factory.mktemp("cells")
+    header = folder / "header.spice"
+    header.write_text("\n".join(model_lines("tt") + [".temp 25"]) + "\n")
+    netlist = folder / "cells.spice"
+    text = ""
+    for name in ("su_mux2_1", "su_dlxtn_1", "su_dlxtp_1"):
+        path = EXTRACTED / f"{name}.spice"
+        assert path.is_file(), f"{path} is missing: run make extract first"
+        text += path.read_text()
+    netlist.write_text(text)
+    return header, netlist
+
+
+def test_file_pair_of_the_schematic_has_no_error(simulated, tmp_path):
+    header, netlist = simulated
+    assert file_errors(header, netlist, VDD, tmp_path, "tt_025C_1v80") == 0
+
+
+def test_file_pair_catches_a_net_named_like_a_port(simulated, tmp_path):
+    header, netlist = simulated
+    found = file_errors(header, netlist, VDD, tmp_path, "tt_025C_1v80",
+                        CASES / "case_blind.spice")
+    assert found == len(SHIFTS) * 2
 
 
 # ----------------------------------------------------------------------------
@@ -205,7 +269,7 @@ def test_netlist_without_a_cell_fails(tmp_path, capsys):
 
 def test_figures_read_back(tmp_path, monkeypatch):
     figures = {"errors": 0, "clk_q_rise_ns": 0.1935, "clk_q_fall_ns": 0.1979,
-               "hold_margin_ns": 0.41}
+               "hold_margin_ns": 0.41, "file_errors": 0}
     monkeypatch.setattr(scan_flop_bench, "simulate", lambda *arguments: dict(figures))
     code, printed = run_main(ENVIRONMENT)
     assert code == 0

@@ -9,10 +9,12 @@
 .subckt scan_flop D SCD SCE CLK VGND VNB VPB VPWR Q
 
 * input select
-Xselect D SCD SCE VGND VNB VPB VPWR d su_mux2_1
+* SPICE readers ignore case, so the mux output is dsel, where d would be the
+* port D itself
+Xselect D SCD SCE VGND VNB VPB VPWR dsel su_mux2_1
 
 * master, open while CLK is low
-Xmaster d CLK VGND VNB VPB VPWR m su_dlxtn_1
+Xmaster dsel CLK VGND VNB VPB VPWR m su_dlxtn_1
 
 * slave, open while CLK is high
 Xslave m CLK VGND VNB VPB VPWR Q su_dlxtp_1

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from su130.char.spice import Session, SimulationError
+from su130.char.spice import Session, SimulationError, read_ports
 from su130.directions import DIRECTIONS
 from su130.structures import scan_flop
 from su130.structures.netlist import Module, NetlistError
@@ -210,6 +210,36 @@ def deck(cells, header, netlist, supply, corner):
     return "\n".join(lines) + "\n"
 
 
+def file_deck(header, netlist, supply, corner, schematic=scan_flop.SCHEMATIC):
+    """The same pair and load from the schematic file itself, included as
+    ngspice reads it, without wires on the flops' inner nets."""
+    schematic = Path(schematic)
+    if not schematic.is_file():
+        raise BenchError(f"{schematic}: no schematic")
+    order = read_ports(schematic, scan_flop.NAME)
+    supplies = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
+    lines = [f"* scan flop schematic pair at {corner}", f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}", f".include {schematic.resolve()}",
+             f"vvdd vdd 0 {supply:g}", "vlow low 0 0",
+             f"vclk1 clk1 0 {pwl(clock_points(supply))}",
+             f"vclk2 clk2 0 {pwl(clock_points(supply))}"]
+    for name in ("d1", "d2", "scd", "sce"):
+        lines.append(f"v{name} {name} 0 {pwl(input_points(name, supply))}")
+    for flop, nets in (("flop1", {"D": "d1", "SCD": "scd", "SCE": "sce", "CLK": "clk1", "Q": "q1"}),
+                       ("flop2", {"D": "d2", "SCD": "q1", "SCE": "sce", "CLK": "clk2", "Q": "q2"})):
+        nets = {**supplies, **nets}
+        missing = [port for port in order if port not in nets]
+        if missing:
+            raise BenchError(f"{schematic}: port {', '.join(missing)} of {scan_flop.NAME} "
+                             f"has no net in the pair")
+        lines.append(f"x{flop} {' '.join(nets[port] for port in order)} {scan_flop.NAME}")
+    load = Module("scan_flop_load", DIRECTIONS, inputs=["low", "q2", "sce"])
+    load.add("load", "su_mux2_1", A0="low", A1="q2", S="sce", X=None)
+    lines += cell_lines(load, {}, netlist)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
 # ----------------------------------------------------------------------------
 # runs
 # ----------------------------------------------------------------------------
@@ -251,7 +281,23 @@ def simulate(header, netlist, supply, folder, corner):
         session.close()
     result["errors"] += unbracketed
     result["hold_margin_ns"] = margin
+    result["file_errors"] = file_errors(header, netlist, supply, folder.parent, corner)
     return result
+
+
+def file_errors(header, netlist, supply, folder, corner, schematic=scan_flop.SCHEMATIC):
+    """Wrong or undecided outcomes of the pair built from the schematic
+    file, at equal clocks."""
+    folder = Path(folder) / "file"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(file_deck(header, netlist, supply, corner, schematic))
+    session = Session(folder)
+    try:
+        waves = session.tran({}, {}, STEP_NS * 1e-9, STOP_NS * 1e-9, VECTORS,
+                             largest=LARGEST_NS * 1e-9)
+    finally:
+        session.close()
+    return errors(outcomes(waves, supply))
 
 
 def main(argv, environ=os.environ):
@@ -277,7 +323,7 @@ def main(argv, environ=os.environ):
         print(f"scan_flop_bench: {error}", file=sys.stderr)
         return 1
     for key, value in result.items():
-        print(f"{key} = {value:d}" if key == "errors" else f"{key} = {value:.6g}")
+        print(f"{key} = {value:d}" if key.endswith("errors") else f"{key} = {value:.6g}")
     return 0
 
 

@@ -12,7 +12,7 @@
 Xselect D SCD SCE VGND VNB VPB VPWR su_mux2_1
 
 * master, open while CLK is low
-Xmaster d CLK VGND VNB VPB VPWR m su_dlxtn_1
+Xmaster dsel CLK VGND VNB VPB VPWR m su_dlxtn_1
 
 * slave, open while CLK is high
 Xslave m CLK VGND VNB VPB VPWR Q su_dlxtp_1

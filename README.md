@@ -320,7 +320,7 @@ Each cell's output is captured by a scan flip-flop of its own, built from su130 
 
 The generator refuses a cell map with an address outside 0 to 63, an address given twice or left empty, a cell that is not a latch or clock gate of su130, a kind with other than 32 cells, or a type at fewer than four addresses. It then evaluates the decode for all 64 addresses, and refuses an array in which an address opens any cell but its own, or any cell opens with array_write low or array_clock high. It follows the scan chain back from scan_out and refuses one whose flip-flops do not capture addresses 0 to 63 in that order or that does not start at scan_in. `tests/test_array.py` holds the map cases, a type at three and at four addresses, and decoders whose column bits, row bits or row and column fields are wired in the reverse order, or whose row 2 and row 5 outputs are swapped.
 
-The scan flip-flop has a command bench of its own, `scan_flop` (`python -m su130.structures.scan_flop_bench`), which sign-off runs at every corner on the extracted cells. It simulates two flip-flops in series, with 0.1 ns input ramps and 2 fF on every net that a flip-flop drives, that capture a 1 and a 0 and then shift a 1 and a 0, and reads each outcome 1.5 ns after its clock edge as a 1 at 90 % of VPWR or above and a 0 at 10 % or below. It prints the count of wrong or undecided outcomes, which a specification row holds at 0 at every corner, and the CLK to Q delays of a capture. Its hold margin is the largest delay of the second flip-flop's clock behind the first's at which a shift still holds, found by ten runs bisecting between 0 and 2 ns. It is a stretch row, because the die's own clock skew is judged by the die's timing run. The figures are listed below, from `signoff run signoff/su130.toml` at commit 3403479. The hold margin is least at ff, 0.295 ns, where the CLK to Q delay is least.
+The scan flip-flop has a command bench of its own, `scan_flop` (`python -m su130.structures.scan_flop_bench`), which sign-off runs at every corner on the extracted cells. It simulates two flip-flops in series, with 0.1 ns input ramps and 2 fF on every net that a flip-flop drives, that capture a 1 and a 0 and then shift a 1 and a 0, and reads each outcome 1.5 ns after its clock edge as a 1 at 90 % of VPWR or above and a 0 at 10 % or below. It prints the count of wrong or undecided outcomes, which a specification row holds at 0 at every corner, and the CLK to Q delays of a capture. A second deck includes the schematic file itself, as any SPICE reader takes it, builds the same pair and load from two `scan_flop` instances and prints its own count of wrong or undecided outcomes (`file_errors`), which a second row holds at 0 at every corner. The reader in `scan_flop.py` keeps the case of net names and SPICE does not, so only this deck would show a net named like a port (`d` beside `D`), which makes the mux output the D port itself. The mux output is therefore `dsel`. `tests/test_scan_flop.py` runs the deck at tt on a copy of the schematic with the net named `d` (`tests/cases/scan_flop/case_blind.spice`), where both flip-flops take D at both shifts, and requires those 4 errors. Its hold margin is the largest delay of the second flip-flop's clock behind the first's at which a shift still holds, found by ten runs bisecting between 0 and 2 ns. It is a stretch row, because the die's own clock skew is judged by the die's timing run. The figures are listed below, from `signoff run signoff/su130.toml` at commit 3403479. The hold margin is least at ff, 0.295 ns, where the CLK to Q delay is least.
 
 | corner | errors | CLK to Q rise (ns) | CLK to Q fall (ns) | hold margin (ns) |
 |---|---|---|---|---|
