@@ -207,7 +207,10 @@ input of su_nand2_1 and su_nor2_1 is run with the other at its
 non-controlling level.
 
 Constraint tables are 3 by 3, with both slews at 0.01, 0.1 and 1.0 ns and a
-10 fF load. The pulse width of the latch enable is found with 0.01 ns edges.
+10 fF load. Every least pulse width (a latch's enable, and RESET_B low of
+su_dlrtp_1) is found with 0.01 ns edges and holds for those edges only. With
+0.1 ns edges, RESET_B and GATE_N low pulses of the listed width fail to clear
+su_dlrtp_1 or to load su_dlxtn_1.
 
 
 4 Constraints

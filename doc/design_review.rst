@@ -464,3 +464,9 @@ Faults found in the landed library are listed below with their fix.
        case, so that net was the port D, and both shifts failed in ngspice.
      - Net renamed ``dsel``, and the file itself simulated.
      - The row ``scan_flop_file_errors``
+   * - L-3
+     - The array page let write inputs change as array_clock rises, failing
+       hold by up to 0.510 ns, and the report hid that least pulse widths
+       hold for 0.01 ns edges only.
+     - Page asks 25 ns later, edges stated.
+     - The die's timing run

@@ -141,7 +141,8 @@ def write_pages(folder, benches, monkeypatch):
         text = ring_page(cell, "rings", benches, CORNERS, "abc1234")
         (folder / f"ring_{cell}.rst").write_text(text)
     (folder / "chain64.rst").write_text(chain_page("chains", benches, CORNERS, "abc1234"))
-    (folder / "array8x8.rst").write_text(array_page(benches, CORNERS, "abc1234"))
+    (folder / "array8x8.rst").write_text(array_page(CASES / "timing", benches, CORNERS,
+                                                    "abc1234"))
     (folder / "su_testdie.rst").write_text(die_page(CASES / "timing", benches, CORNERS,
                                                     "abc1234"))
 
@@ -242,10 +243,43 @@ def test_scan_flop_bench_missing_fails(benches):
 
 
 def test_array_page_gives_the_map_and_the_clock_rate():
-    text = array_page(CASES / "bench", CORNERS, "abc1234")
+    text = array_page(CASES / "timing", CASES / "bench", CORNERS, "abc1234")
     assert "0    su_dlxtp_1    su_dlclkp_1   su_dlxtn_1" in text
     assert "bench clock of 10 MHz" in text
     assert "ff_n40C_1v95  1.95     -40              0       0.301" in text
+
+
+def test_array_page_gives_the_write_window_and_the_worst_hold():
+    text = " ".join(array_page(CASES / "timing", CASES / "bench", CORNERS, "abc1234").split())
+    assert "every other input changed at least 25 ns before" in text
+    assert "the address and array_data only 25 ns after it rises" in text
+    assert "fails hold by up to 0.623 ns (ss)" in text
+
+
+@pytest.mark.parametrize("slacks, least, corner", [
+    ((-0.412, -0.623, 0.042), -0.623, "ss"),
+    ((-0.623, -0.412, 0.042), -0.623, "tt"),
+    ((0.042, 0.051, 0.038), 0.038, "ff"),
+])
+def test_write_hold_takes_the_least_slack(slacks, least, corner):
+    found = {item.name: {"write_hold_slack_ns": slack} for item, slack in zip(CORNERS, slacks)}
+    assert bench_page.write_hold(found, CORNERS)[0] == least
+    assert bench_page.write_hold(found, CORNERS)[1].process == corner
+
+
+def test_array_page_with_the_write_hold_met(timing):
+    for corner in ("tt_025C_1v80", "ss_100C_1v60"):
+        path = figures_file(timing, corner)
+        text = path.read_text().replace("write_hold_slack_ns = -", "write_hold_slack_ns = ")
+        path.write_text(text)
+    page = " ".join(array_page(timing, CASES / "bench", CORNERS, "abc1234").split())
+    assert "meets hold by 0.042 ns at the least (ff)" in page
+
+
+def test_array_page_without_timing_figures_fails(timing):
+    figures_file(timing, "tt_025C_1v80").unlink()
+    with pytest.raises(PageError, match="no timing figures"):
+        array_page(timing, CASES / "bench", CORNERS, "abc1234")
 
 
 def test_check_fails_on_a_changed_scan_flop_figure(tmp_path, benches, monkeypatch, capsys):
@@ -294,6 +328,7 @@ def test_die_page_gives_the_figures_and_the_misses():
     assert ["write", "hold", "slack", "-0.412", "-0.623", "0.042"] in rows
     assert ["scan", "time", "borrowed", "0.000", "0.092", "0.001"] in rows
     assert "negative at tt_025C_1v80 and ss_100C_1v60." in " ".join(timing.split())
+    assert "change these inputs only 25 ns after array_clock rises." in " ".join(timing.split())
     assert "at commit abc1234." in text
 
 

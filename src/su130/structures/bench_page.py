@@ -418,6 +418,11 @@ def chain_page(chains, benches, corners, commit):
 # array8x8
 # ----------------------------------------------------------------------------
 
+# The array's inputs change in the middle of the clock phase before the edge
+# that uses them, clear of the decode delay after the edge before it.
+HALF_NS     = timing.HALF_NS
+WINDOW_NS   = HALF_NS / 2
+
 SCAN_BENCH  = "scan_flop"
 SCAN_FLOP   = ("errors", "clk_q_rise_ns", "clk_q_fall_ns", "hold_margin_ns")
 
@@ -472,22 +477,34 @@ def array_power_up_section():
                   f"other cell is written.")])
 
 
-def array_sequence_section():
-    period = 1e3 / array.CLOCK_MHZ
-    half = period / 2
+def write_hold(found, corners):
+    """Least write-mode hold slack of the die's timing run, with its corner."""
+    corner = min(corners, key=lambda item: found[item.name]["write_hold_slack_ns"])
+    return found[corner.name]["write_hold_slack_ns"], corner
+
+
+def array_sequence_section(hold, corner):
+    half = HALF_NS
+    if hold < 0:
+        hazard = (f"A change as {pin('clock')} rises fails hold by up to {-hold:.3f} ns "
+                  f"({corner.process}), so the cell just written can take the new level.")
+    else:
+        hazard = (f"A change as {pin('clock')} rises meets hold by {hold:.3f} ns at the least "
+                  f"({corner.process}).")
     return "\n\n".join([
         title("3 Write, capture and scan-out", "="),
         paragraph(f"The sequences assume a bench clock of {array.CLOCK_MHZ:g} MHz on "
                   f"{pin('clock')} and {pin('scan_clock')}, each high and low for "
-                  f"{half:g} ns, and every other input changed at least {half:g} ns before the "
-                  f"clock edge that uses it. To write a cell:"),
+                  f"{half:g} ns, and every other input changed at least {WINDOW_NS:g} ns "
+                  f"before the clock edge that uses it. To write a cell:"),
         steps([f"With {pin('clock')} high, set the address and {pin('data')}, and raise "
                f"{pin('write')}.",
                f"Lower {pin('clock')} for {half:g} ns. The addressed cell alone is open and "
                f"takes {pin('data')}. A latch stores it, and a clock gate latches it as its "
                f"enable.",
-               f"Raise {pin('clock')}, then lower {pin('write')}. The address may change "
-               f"only while {pin('clock')} is high."]),
+               f"Raise {pin('clock')}, and change {pin('write')}, {pin('sce')}, the address "
+               f"and {pin('data')} only {WINDOW_NS:g} ns after it rises, in the middle of its "
+               f"high phase. {hazard}"]),
         paragraph("To capture every cell and read the array out:"),
         steps([f"With {pin('write')} low and {pin('clock')} high, lower {pin('scan_enable')} "
                f"and give one rising edge on {pin('scan_clock')}. Each scan flip-flop takes its "
@@ -542,12 +559,13 @@ def array_figures_section(corners, found):
                   "promise about silicon.")])
 
 
-def array_page(benches, corners, commit):
+def array_page(timing_folder, benches, corners, commit):
     try:
         cells = array.read_description()
     except ArrayError as error:
         raise PageError(str(error)) from None
     found = scan_figures(benches, corners)
+    hold, corner = write_hold(timing_figures(timing_folder, corners), corners)
     latches = sum(cell in array.LATCHES for cell in cells.values())
     intro = paragraph(
         f"{array.NAME} holds {latches} latches and {len(cells) - latches} clock gates of "
@@ -556,7 +574,8 @@ def array_page(benches, corners, commit):
         f"shared data line, and a scan flip-flop beside each cell captures its output and "
         f"shifts it to {pin('scan_out')}.")
     parts = [header(array.NAME), title(f"{array.NAME} on {die.NAME}", "=", over=True), intro,
-             array_pins_section(), array_power_up_section(), array_sequence_section(),
+             array_pins_section(), array_power_up_section(),
+             array_sequence_section(hold, corner),
              array_map_section(cells), array_figures_section(corners, found),
              run_section(commit, 6)]
     return "\n\n\n".join(parts) + "\n"
@@ -781,12 +800,11 @@ def timing_section(module, corners, found):
         changed = [change.port for change in write.changes]
         clock = write.clocks[0].port
         notes.append(
-            f"Section 3 of {array.NAME} on {die.NAME} lets the address and {pin('data')} "
-            f"change as soon as {clock} rises, and the write mode changes "
-            f"{', '.join(changed[:-1])} and {changed[-1]} at that edge. {clock} reaches the "
-            f"latches and clock gates of the array through the write decode, so they close "
-            f"later than {clock} rises at its pin. A bench must change these inputs later "
-            f"than that edge. How much later, and so the write window, is not yet settled.")
+            f"The write mode changes {', '.join(changed[:-1])} and {changed[-1]} as {clock} "
+            f"rises. {clock} reaches the latches and clock gates of the array through the "
+            f"write decode, so they close later than {clock} rises at its pin. Section 3 of "
+            f"{array.NAME} on {die.NAME} therefore asks a bench to change these inputs only "
+            f"{WINDOW_NS:g} ns after {clock} rises.")
 
     return "\n\n".join([
         title("5 Test modes and timing", "="),
@@ -895,7 +913,7 @@ def main(argv=None):
         builders = {f"{name(cell)}.rst": partial(ring_page, cell, args.rings)
                     for cell in RINGS}
         builders[f"{CHAIN}.rst"] = partial(chain_page, args.chains)
-        builders[f"{array.NAME}.rst"] = array_page
+        builders[f"{array.NAME}.rst"] = partial(array_page, args.timing)
         builders[f"{die.NAME}.rst"] = partial(die_page, args.timing)
         if not args.check:
             commit = head()

@@ -93,10 +93,10 @@ class Mode:
 BENCH_NS = 1e3 / array.CLOCK_MHZ
 HALF_NS  = BENCH_NS / 2
 
-# The array page asks for every input to change at least half a bench cycle
-# before the clock edge that uses it. A scan input is used at the rising edge
-# of scan_clock and changes at the falling one. An input of a write is used at
-# the falling edge of array_clock and changes at the rising one.
+# A scan input is used at the rising edge of scan_clock and changes at the
+# falling one. An input of a write is used at the falling edge of
+# array_clock and changes here at the rising one, the earliest that a bench
+# could change it, where the array page asks for a quarter cycle later.
 MODES = (
     Mode("scan", "scan shift and capture",
          clocks=(Clock("scan_clock", BENCH_NS, 0.0, HALF_NS),),

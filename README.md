@@ -205,7 +205,7 @@ The GDS is streamed by `src/su130/stream.py` in klayout.db from the routed DEF, 
 | write (array write) | array_clock (100 ns, 0 to 50 ns) | ring_enable and scan_clock low, array_reset_b high | ring_select0 to ring_select3, array_address4, array_address5, array_data, array_write and array_sce, as array_clock rises | none |
 | chain (chain64 shift) | chain_phase1 (100 ns, 0 to 25 ns), chain_phase2 (100 ns, 50 to 75 ns) | ring_enable, array_write and scan_clock low, array_clock high, and chain64's input multiplexer on chain_in | chain_in, as chain_phase2 falls | chain_out, as chain_phase1 rises |
 
-The change times follow the array page, which asks for every input to change at least half a bench cycle before the clock edge that uses it. A scan input is used at the rise of scan_clock, so it changes as scan_clock falls, and a write input is used at the fall of array_clock, so it changes as array_clock rises. chain64's page gave no shift rate, so the chain mode's step of 100 ns is stated on it now. Inputs are driven with 0.9 ns edges, so that the slew at each input cell stays inside the 1 ns range of the Liberty tables after the wire from the pin, and outputs drive 0.48 pF, the largest load of su_clkbuf_4's tables. The other inputs are left free. Every chain64 select code but the loop's holds the chain's input multiplexer on chain_in, so the chain mode holds that multiplexer's select pin low in place of a code.
+A scan input is used at the rise of scan_clock and changes as scan_clock falls, half a bench cycle earlier. A write input is used at the fall of array_clock and changes as array_clock rises, the earliest moment that a bench could change it, where the array page asks for 25 ns later. chain64's page gave no shift rate, so the chain mode's step of 100 ns is stated on it now. Inputs are driven with 0.9 ns edges, so that the slew at each input cell stays inside the 1 ns range of the Liberty tables after the wire from the pin, and outputs drive 0.48 pF, the largest load of su_clkbuf_4's tables. The other inputs are left free. Every chain64 select code but the loop's holds the chain's input multiplexer on chain_in, so the chain mode holds that multiplexer's select pin low in place of a code.
 
 For each mode a run reports the worst setup slack (with recovery and clock-gating setup), the worst hold slack (with removal and clock-gating hold), the worst minimum pulse width slack and the most time borrowed at a latch, and leaves the report of every endpoint's worst path in `build/timing/CORNER/`. A path into an open latch borrows time and has a setup slack of zero. OpenSTA keeps times in single precision, so such a zero comes back a few femtoseconds either side of it, and slacks are reported to 1 ps. A run fails on:
 
@@ -232,7 +232,7 @@ The figures are listed below in ns, from `make die-timing` at commit d03de36.
 | chain | pulse width slack | 24.841 | 24.678 | 24.944 |
 | chain | time borrowed | 0.000 | 0.000 | 0.000 |
 
-The write-mode hold fails at every corner, at all 64 cells of the array. It is the case of R4-1 in "Design review of the architecture" (section 5). With array_data changing as array_clock rises, the new level reaches a clock gate's GATE 0.28 ns after the rise at tt, while its CLK rises 0.68 ns after it, so the gate can take the next write's data, and the latches' D holds fail the same way. `signoff/pending` lists `su130:spec:die_write_hold` with the figures, and the array page's write window still has to be moved. The scan-mode hold is least at ff (0.150 ns), between the master and slave of one flip-flop, as the review found with its own OpenSTA run in scan-shift mode (R4-4).
+The write-mode hold fails at every corner, at all 64 cells of the array. It is the case of R4-1 in "Design review of the architecture" (section 5). With array_data changing as array_clock rises, the new level reaches a clock gate's GATE 0.28 ns after the rise at tt, while its CLK rises 0.68 ns after it, so the gate can take the next write's data, and the latches' D holds fail the same way. `signoff/pending` lists `su130:spec:die_write_hold` with the figures. The array page therefore asks a bench to change the write inputs only 25 ns after array_clock rises, in the middle of its high phase, while the write mode still times the change at the rise. The scan-mode hold is least at ff (0.150 ns), between the master and slave of one flip-flop, as the review found with its own OpenSTA run in scan-shift mode (R4-4).
 
 The specification rows `die_MODE_CHECK` of `signoff/su130.limits.toml` hold every slack at or above 0 at every corner, and the bench `die_timing` of `signoff/su130.toml` runs the same module once for each corner. Sign-off does not run it, because a command bench must read `$SIGNOFF_NETLIST` and the timing run has no SPICE netlist to read, so the rows stay unmeasured under the `tool:` row `su130:spec:die_*` of `signoff/pending`. `make die-timing`, which `make check` runs after characterisation, stands in. It fails when a slack is below 0 without a row of its own in `signoff/pending`, and when such a row names a check that holds at every corner.
 
