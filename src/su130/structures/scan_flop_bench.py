@@ -197,14 +197,19 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:g}n {volts:g}" for time, volts in points) + ")"
 
 
-def deck(cells, header, netlist, supply, corner):
-    lines = [f"* scan flop pair at {corner}", f".include {Path(header).resolve()}",
-             f".include {Path(netlist).resolve()}", f"vvdd vdd 0 {supply:g}",
-             "vlow low 0 0",
+def sources(supply):
+    """Supply, the load's low input, both clocks and the flops' inputs."""
+    lines = [f"vvdd vdd 0 {supply:g}", "vlow low 0 0",
              f"vclk1 clk1 0 {pwl(clock_points(supply))}",
              f"vclk2 clk2 0 {pwl(clock_points(supply))}"]
     for name in ("d1", "d2", "scd", "sce"):
         lines.append(f"v{name} {name} 0 {pwl(input_points(name, supply))}")
+    return lines
+
+
+def deck(cells, header, netlist, supply, corner):
+    lines = [f"* scan flop pair at {corner}", f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}", *sources(supply)]
     lines += cell_lines(cells, wires(cells), netlist)
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -220,11 +225,7 @@ def file_deck(header, netlist, supply, corner, schematic=scan_flop.SCHEMATIC):
     supplies = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
     lines = [f"* scan flop schematic pair at {corner}", f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}", f".include {schematic.resolve()}",
-             f"vvdd vdd 0 {supply:g}", "vlow low 0 0",
-             f"vclk1 clk1 0 {pwl(clock_points(supply))}",
-             f"vclk2 clk2 0 {pwl(clock_points(supply))}"]
-    for name in ("d1", "d2", "scd", "sce"):
-        lines.append(f"v{name} {name} 0 {pwl(input_points(name, supply))}")
+             *sources(supply)]
     for flop, nets in (("flop1", {"D": "d1", "SCD": "scd", "SCE": "sce", "CLK": "clk1", "Q": "q1"}),
                        ("flop2", {"D": "d2", "SCD": "q1", "SCE": "sce", "CLK": "clk2", "Q": "q2"})):
         nets = {**supplies, **nets}
