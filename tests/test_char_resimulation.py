@@ -11,7 +11,7 @@ from su130.char.bench import Bench
 from su130.char.cells import Arc, cell
 from su130.char.liberty_read import bilinear, read_liberty
 from su130.char.measure import ramp
-from su130.char.run import FAR, ConstraintBench, arc_point
+from su130.char.run import CONSTRAINT, FAR, ConstraintBench, arc_point
 from su130.char.spice import read_corners
 
 EXTRACTED = Path("build/extracted")
@@ -115,7 +115,7 @@ def fine_boundary(description, index, kind, edge, corner, data_slew, clock_slew,
         judge = ConstraintBench(bench, description.constraints[index])
         judge.step, judge.reltol = FINE_STEP, FINE_RELTOL
         works = judge.works(kind, 1 if edge == "rise" else 0, data_slew, clock_slew)
-        limit = FAR + 2 * ramp(1.0 * NS)
+        limit = FAR + 2 * ramp(max(CONSTRAINT))
         value, _ = search.boundary(works, guess, 1 * PS, limit, relative=0.0, floor=FINE_FLOOR)
     finally:
         bench.close()

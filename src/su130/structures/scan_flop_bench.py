@@ -251,11 +251,11 @@ def simulate(header, netlist, supply, folder, corner):
     if not Path(header).is_file():
         raise BenchError(f"{header}: no model header")
     cells = bench_module(scan_flop.read())
-    folder = Path(folder) / "pair"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck(cells, header, netlist, supply, corner))
+    pair = Path(folder) / "pair"
+    pair.mkdir(parents=True, exist_ok=True)
+    (pair / "deck.sp").write_text(deck(cells, header, netlist, supply, corner))
 
-    session = Session(folder)
+    session = Session(pair)
     found = {}
 
     def run(delay_ns):
@@ -264,7 +264,7 @@ def simulate(header, netlist, supply, folder, corner):
             points = [(time * 1e-9, volts) for time, volts in clock_points(supply, delay_ns)]
             waves = session.tran({"clk2": points}, {}, STEP_NS * 1e-9, STOP_NS * 1e-9, VECTORS,
                                  largest=LARGEST_NS * 1e-9)
-            (folder / "tran.txt").replace(folder / f"run{len(found):02d}.txt")
+            (pair / "tran.txt").replace(pair / f"run{len(found):02d}.txt")
             found[delay_ns] = (waves, outcomes(waves, supply, delay_ns))
         return found[delay_ns]
 
@@ -282,7 +282,7 @@ def simulate(header, netlist, supply, folder, corner):
         session.close()
     result["errors"] += unbracketed
     result["hold_margin_ns"] = margin
-    result["file_errors"] = file_errors(header, netlist, supply, folder.parent, corner)
+    result["file_errors"] = file_errors(header, netlist, supply, folder, corner)
     return result
 
 
